@@ -1,0 +1,29 @@
+* ROMSI power-down current after a burst
+
+* fixture
+.include $ROOT/benches/romsi_converting.spice
+.param csen=2p cp1=10p cp2=50p
+
+* burst past the first flag at edge 6, en dropped in phase 2 before edge 7
+Vhold1 hold1_board 0 {dvdd}
+Vhold0 hold0_board 0 0
+Ven en_board 0 PWL(0 0 {0.75*period} 0 {0.75*period+20n} {dvdd} {6.75*period} {dvdd} {6.75*period+20n} 0)
+Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
+
+.save i(Vavdd) v(valid)
+
+.control
+tran 100n 686.7u
+let flag_at = 6*66.6667e-6 + 1e-6
+meas tran vflag find v(valid) at=$&flag_at
+if vflag lt 0.9
+  echo "powerdown: the burst never reached its first flag"
+  quit 1
+end
+let from = 6.75*66.6667e-6 + 100e-6
+let to = from + 2*66.6667e-6
+meas tran iavdd avg i(Vavdd) from=$&from to=$&to
+let current = -iavdd*1e9
+echo "iavdd_na = $&current"
+.endc
+.end

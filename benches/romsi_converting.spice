@@ -1,0 +1,14 @@
+* ROMSI converting testbench
+.include romsi_testbench.spice
+.include romsi_sequencer_io.spice
+
+* 15 kHz clock, high in phase 1, rising edges at multiples of the period
+.param period=66.6667u
+Vclk clk_board 0 PULSE(0 {dvdd} 0 20n 20n {period/2-20n} {period})
+
+* sequencer, its controls through 2 kOhm from each deck's en_board, rst_board, hold1_board, hold0_board
+Ren en_board en 2k
+Rrst rst_board rst_n 2k
+Rhold1 hold1_board holdoff1 2k
+Rhold0 hold0_board holdoff0 2k
+Xsequencer dvdd dvss clk rst_n en holdoff1 holdoff0 bias_en run valid romsi_sequencer_io

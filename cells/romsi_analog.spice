@@ -1,0 +1,26 @@
+* ROMSI analog macro
+
+.subckt romsi_analog avdd avss dvdd dvss vref vexc clk bias_en run
++ cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0 cf4 cf3 cf2 cf1 cf0 padtop padbot vout
+
+* bias and clocks
+Xbias avdd avss bias_en ib_ota ib_buf romsi_bias
+Xclock dvdd dvss clk run clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_clkgen
+
+* charge amplifier with CDS
+Xcore avdd avss vref vexc padbot out padtop ib_ota bias_en clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_core
+
+* capacitor banks
+Xcref avdd avss dvdd dvss padbot vexc clk1 clk1_b clk2 clk2_b
++ cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0 romsi_cref_bank
+Xcf avdd avss dvdd dvss padbot out vref clk1 clk1_b clk2 clk2_b cf4 cf3 cf2 cf1 cf0 romsi_cf_bank
+
+* output buffer
+Xbuffer avdd avss out vout ib_buf bias_en romsi_buffer
+
+* wire loads between blocks
+Cw_padbot padbot avss 40f $ wire load estimate, bank top plates to the pad
+Cw_out out avss 30f $ wire load estimate, core to the Cf bank and buffer
+Cw_clk1 clk1 dvss 20f $ wire load estimate
+Cw_clk2 clk2 dvss 20f $ wire load estimate
+.ends romsi_analog

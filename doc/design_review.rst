@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan of ROMSI was reviewed before any circuit was drawn. The reviewers had the specification and
+the plan only, worked cases by hand from the kit's model parameters and simulated nothing. Each finding
+below changed the plan, and no requirement was eased. The last column names the bench or run in this
+project that now covers the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sensor's 10 nS shunt draws 0.9 V x Gs x tau from node N while padtop rises. With a 21 kOhm
+       excitation switch (tau 1.09 us at 52 pF), adding Cp2 = 50 pF moves Vout by about 2.4 mV, twice
+       the specification's 1.2 mV.
+     - serious
+     - The excitation switch passes 0.9 V with at most 2.7 kOhm at slow, so tau stays under 0.15 us
+       at 52 pF. The shunt term is booked in the shift budget.
+     - ``parasitics`` bench, Gs kept in the sensor model, every corner
+   * - Node N floats between clk1 falling and clk2 rising with padtop at avss, so the shunt removes
+       9 nA for the whole gap. A 1 us gap gives 2.25 mV of offset, up to 5.9 mV with the padtop rise.
+     - serious
+     - Gap held to 50 to 200 ns and the clk1a lead to 20 to 200 ns at every corner. Charge lost during
+       the lead is cancelled by the CDS.
+     - ``offset`` and ``transfer`` benches with Gs, ``make clkgen`` for gap and lead
+   * - A power-down bench that starts from the operating point finds the bias in its zero state and
+       reads a few nA, while a bias whose enable cuts only part of it keeps hundreds of nA after a real
+       burst.
+     - serious
+     - The power-down bench runs a burst past its first flag, drops en in phase 2 and averages the avdd
+       current from 100 us later. The wake bench starts from that state.
+     - ``powerdown`` and ``wake`` benches, every corner
+   * - Start-up and wake figures judged against their own final values pass with a dead circuit: a
+       bias stuck at zero reaches 90% of zero at once, and a clamped output gives equal first and last
+       samples.
+     - serious
+     - The start-up bench reports a failing time when the final current is below half its typical
+       design value. The wake bench uses Csen = 0.7 pF and reports a failing error when its last sample
+       is more than 25% of the ideal step away.
+     - ``startup`` and ``wake`` benches
+   * - The MIM model's edge term moves the 25 fF Cref unit by -16% to +18% and the 250 fF Cf unit by
+       -12% to +13%. With fixed codes Vout reaches 0.485 V at fast and 1.228 V at slow, outside the
+       first 0.5 to 1.25 V gain window, and the lvt buffer tail keeps about 50 mV at ss, 1.7 V, 0 C.
+     - serious
+     - Gain window of the OTA and buffer widened to 0.45 to 1.26 V at every corner and at that crossing,
+       with 0.1 V across the buffer tail.
+     - ``transfer`` bench INL at fast and slow, ``make ota-gain``
+   * - A three-bit hold-off code flags edge 9 at code 7, past the eighth clock, and at code 0 flags a
+       sample 67 us after bias_en, inside the 100 us allowed for start-up.
+     - serious
+     - holdoff[1:0] gives a hold-off of code + 2 cycles, so the first flag falls on edge 4 to 7.
+     - ``wake`` bench at codes 0 and 3
+   * - Once Sbp opens, the OTA sees Ccds in series with about 18 pF on N. With Ccds = 5 pF that is
+       3.9 pF, short of the 5 pF phase-1 load that the noise budget assumes, although the noise row
+       still holds at about 1.3 fF.
+     - minor
+     - Ccds floor raised to 7 pF, and the load rule stated as the series value.
+     - ``noise`` bench, every corner

@@ -1,0 +1,201 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+CSEN = [0.7e-12 + index * 2.6e-12 / 7 for index in range(8)]
+
+
+def ideal_vout(csen, cf=4e-12):
+    return 0.9 + (2e-12 - csen) * 0.9 / cf
+
+
+def test_transfer_of_an_ideal_line():
+    figures = measure.transfer([[c, ideal_vout(c), 1] for c in CSEN])
+    assert figures["inl_pct"] < 1e-9
+    assert figures["csen_error_ff"] < 1e-6
+    assert abs(figures["gain_error_pct"]) < 1e-9
+
+
+def test_transfer_bow_gives_known_inl():
+    # a parabola bowed by 3 mV at the middle
+    rows = []
+    for c in CSEN:
+        u = (c - 2e-12) / 1.3e-12
+        rows.append([c, ideal_vout(c) + 3e-3 * (1 - u * u), 1])
+    figures = measure.transfer(rows)
+    # best fit of a parabola on eight points leaves about half the bow
+    assert 0.18 < figures["inl_pct"] < 0.42
+
+
+def test_transfer_gain_error_sign_and_size():
+    figures = measure.transfer([[c, ideal_vout(c, cf=8e-12), 1] for c in CSEN])
+    assert figures["gain_error_pct"] == pytest.approx(-50, abs=1e-6)
+    figures = measure.transfer([[c, ideal_vout(c, cf=2e-12), 1] for c in CSEN])
+    assert figures["gain_error_pct"] == pytest.approx(100, abs=1e-6)
+
+
+def test_transfer_recovery_error_in_ff():
+    rows = [[c, ideal_vout(c) - 0.9 * 10e-15 / 4e-12, 1] for c in CSEN]
+    assert measure.transfer(rows)["csen_error_ff"] == pytest.approx(10, rel=1e-6)
+
+
+def test_parasitic_shift_picks_the_worst_in_either_order():
+    rows = [[1e-12, 0, 0, 1.0], [1e-12, 10e-12, 0, 1.0006], [1e-12, 0, 50e-12, 0.9988],
+            [3e-12, 0, 0, 0.7], [3e-12, 10e-12, 50e-12, 0.7003]]
+    assert measure.parasitic_shift(rows)["shift_pct"] == pytest.approx(0.2, rel=1e-6)
+    assert measure.parasitic_shift(list(reversed(rows)))["shift_pct"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_parasitic_shift_needs_its_reference():
+    with pytest.raises(measure.MeasureError):
+        measure.parasitic_shift([[1e-12, 10e-12, 0, 1.0]])
+
+
+def wake_rows(first, last, flag_edge=6):
+    rows = []
+    for edge in range(1, 15):
+        vout = first if edge == flag_edge else last
+        rows.append([edge, vout, 1.0 if edge >= flag_edge else 0.0])
+    return rows
+
+
+def test_wake_error_and_clock():
+    figures = measure.wake(wake_rows(1.2036, 1.2), ideal=1.2)
+    assert figures["first_error_pct"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["flag_clock"] == 6
+
+
+def test_wake_dead_output_fails():
+    figures = measure.wake(wake_rows(0.0, 0.0), ideal=1.2)
+    assert figures["first_error_pct"] >= 1e3
+
+
+def test_wake_without_flag_fails():
+    rows = [[edge, 1.2, 0.0] for edge in range(1, 10)]
+    with pytest.raises(measure.MeasureError):
+        measure.wake(rows, ideal=1.2)
+
+
+def write(tmp_path, name, rows):
+    path = tmp_path / name
+    path.write_text("".join(" ".join(str(value) for value in row) + "\n" for row in rows))
+    return str(path)
+
+
+def test_wake_cli_takes_the_worst_run_in_either_order(tmp_path):
+    small = write(tmp_path, "a.txt", wake_rows(1.2006, 1.2, flag_edge=4))
+    large = write(tmp_path, "b.txt", wake_rows(1.203, 1.2, flag_edge=7))
+    for files in ([small, large], [large, small]):
+        run = subprocess.run([sys.executable, SCRIPT, "wake", "1.2"] + files, capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        assert "first_error_pct = 0.5\n" in run.stdout
+        assert "flag_clock = 7\n" in run.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    run = subprocess.run([sys.executable, SCRIPT, "transfer", str(tmp_path / "none.txt")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "=" not in run.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write(tmp_path, "bad.txt", [[1e-12, "nan", 1], [2e-12, 0.8, 1], [3e-12, 0.6, 1]])
+    run = subprocess.run([sys.executable, SCRIPT, "transfer", path], capture_output=True, text=True)
+    assert run.returncode != 0
+    path = write(tmp_path, "short.txt", [[1e-12, 1], [2e-12, 0.8, 1]])
+    run = subprocess.run([sys.executable, SCRIPT, "transfer", path], capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+def test_transfer_refuses_a_sample_without_valid():
+    rows = [[c, ideal_vout(c), 1] for c in CSEN]
+    rows[3][2] = 0
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(rows)
+
+
+def test_relative_path_is_read_from_the_run_folder(tmp_path, monkeypatch):
+    write(tmp_path, "samples.txt", [[c, ideal_vout(c), 1] for c in CSEN])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert len(measure.read_rows("samples.txt", 3)) == 8
+
+
+def spectrum(density, low=10.0, high=1e9, points_per_decade=10):
+    decades = math.log10(high / low)
+    count = int(round(decades * points_per_decade)) + 1
+    return [[low * 10 ** (index / points_per_decade), density(low * 10 ** (index / points_per_decade))]
+            for index in range(count)]
+
+
+def test_white_noise_through_cds_keeps_its_power():
+    flat = spectrum(lambda f: 10e-9)
+    variance = measure.cds_integral(flat, 33.3e-6)
+    assert variance == pytest.approx(1e-16 * (1e9 - 10), rel=1e-3)
+
+
+def test_cds_removes_slow_noise():
+    slow = spectrum(lambda f: 1e-6 if f < 100 else 0.0)
+    weighted = measure.cds_integral(slow, 33.3e-6)
+    unweighted = 1e-12 * 90
+    assert weighted < 1e-3 * unweighted
+
+
+def test_noise_gain_and_capacitance():
+    flat = spectrum(lambda f: 10e-9, high=1e6)
+    zero = spectrum(lambda f: 0.0, high=1e6)
+    sigma_one, _ = measure.noise(flat, zero, 1.0, 33.3e-6)
+    sigma_two, _ = measure.noise(flat, zero, 2.0, 33.3e-6)
+    assert sigma_two == pytest.approx(2 * sigma_one, rel=1e-9)
+    sigma_out, _ = measure.noise(zero, flat, 5.0, 33.3e-6)
+    assert sigma_out == pytest.approx(sigma_one, rel=1e-9)
+    # 450 uV at the output is 2 fF at Cf = 4 pF and a 0.9 V step
+    target = spectrum(lambda f: 450e-6 / math.sqrt(1e6 - 10), high=1e6)
+    sigma, cin = measure.noise(zero, target, 1.0, 33.3e-6)
+    assert sigma == pytest.approx(450e-6, rel=5e-3)
+    assert cin == pytest.approx(2.0, rel=5e-3)
+
+
+def test_noise_cli(tmp_path):
+    flat = spectrum(lambda f: 10e-9, high=1e6)
+    louder = spectrum(lambda f: 20e-9, high=1e6)
+    zero = spectrum(lambda f: 0.0, high=1e6)
+    files = [write(tmp_path, name, rows) for name, rows in
+             (("p1.txt", zero), ("p2.txt", louder), ("q1.txt", zero), ("q2.txt", flat))]
+    run = subprocess.run([sys.executable, SCRIPT, "noise", "33.3e-6", "4.5", files[0], files[1], "2.0",
+                          files[2], files[3]], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    values = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(values["cin_rms_ff"]) == pytest.approx(20e-9 * 1e3 * 4e-12 / 0.9 * 1e15, rel=5e-3)
+    assert float(values["span_over_noise_db"]) == pytest.approx(20 * math.log10(0.6 / 10e-6), abs=0.05)
+
+
+def test_noise_needs_rising_frequencies():
+    with pytest.raises(measure.MeasureError):
+        measure.cds_integral([[1e3, 1e-9], [1e2, 1e-9]], 33.3e-6)
+
+
+def test_recover_inverts_the_transfer():
+    rows = [[c, ideal_vout(c), 1] for c in CSEN]
+    for csen, _, recovered in measure.recover(rows):
+        assert recovered == pytest.approx(csen, abs=1e-18)
+    # 0.1 V above the ideal Vout reads 0.444 pF low at Cf = 4 pF
+    _, _, recovered = measure.recover([[1e-12, ideal_vout(1e-12) + 0.1, 1]])[0]
+    assert recovered == pytest.approx(1e-12 - 0.1 * 4e-12 / 0.9, rel=1e-9)
+
+
+def test_recover_cli_prints_a_table(tmp_path):
+    path = write(tmp_path, "samples.txt", [[c, ideal_vout(c), 1] for c in CSEN])
+    run = subprocess.run([sys.executable, SCRIPT, "recover", path], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[0].split()[0] == "Csen"
+    assert lines[1].split()[:3] == ["0.7000", "1.19250", "0.7000"]
+    assert "csen_error_ff = " in run.stdout
