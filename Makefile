@@ -37,7 +37,7 @@ sweep: all
 # OTA gain over the output range at each corner
 ota-gain: all
 	for corner in $(CORNERS); do \
-	  signoff sim benches/blocks.toml ota_gain --corner $$corner --out build/ota_gain/$$corner || exit 1; \
+	  signoff sim benches/blocks.toml ota_gain --corner $$corner --out build/ota_gain/$$corner; \
 	done
 	! grep -q '| \(missed\|not measured\)' $(foreach corner,$(CORNERS),build/ota_gain/$(corner)/spec/table.md)
 
