@@ -29,15 +29,39 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 
 ## Results
 
-Figures of the schematic (junction areas and estimated wire loads, no layout yet), from
-`signoff run signoff/romsi.toml` on this tree. The worst corner is the worst of tt (1.8 V, 27 C),
-slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap).
+Figures of the schematic (junction areas and estimated wire loads, no layout yet), from one
+`signoff run signoff/romsi.toml` of this tree through `.ci/run` on a clean clone. The worst figure is
+taken over tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low
+res and cap), except where a row names one corner.
 
-RESULTS_TABLE
+| row | worst figure | where | limit | status | from |
+|---|---|---|---|---|---|
+| inl | 0.0080 % of span | slow | at most 0.25 | met | schematic, `transfer` |
+| parasitic_shift | 0.125 % of span | slow | at most 0.2 | met | schematic, `parasitics` |
+| offset | 2.97 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | schematic, `offset` |
+| noise | 1.64 fF rms (estimate from .noise) | fast | at most 2 | met | schematic, `noise` |
+| wake_error | 0.0033 % of span | fast | at most 0.1 | met | schematic, `wake` |
+| wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | schematic, `wake` |
+| powerdown_current | 0.96 nA | fast | at most 200 | met | schematic, `powerdown` |
+| active_power | 13.06 uW | tt | at most 22 | met | schematic, `power` |
+| function_typical | 9.79 fF | tt | at most 26 | met | schematic, `transfer` |
+| function_gain | 13.96 % | fast | within +/-20 | met | schematic, `transfer` |
+| ota_stability | 85.1 deg | slow | at least 60 | met | schematic, `ota_loop` |
+| buffer_stability | 70.7 deg | fast | at least 60 | met | schematic, `buffer_loop` |
+| bias_startup | 10.7 us | slow | at most 100 | met | schematic, `startup` |
+| span_over_noise (stretch) | 66.5 dB (estimate from .noise) | fast | at least 70 | missed, gates nothing | schematic, `noise` |
+| model_agreement | none | | at most 2 mV | not built | |
+| logic_failures, logic_checks, logic_reset_unknowns | none | | 0, at least 10, 0 | not built | |
+| flow_violations, flow_setup_slack, flow_hold_slack | none | | 0, at least 0, at least 0 | not built | |
+
+At tt the eight-point sweep gives Vout from 0.610 to 1.193 V with an INL of 0.0044% of span. The
+spans at slow (0.714 to 1.228 V) and fast (0.488 to 1.154 V) follow the MIM model's corners, as
+`function_gain` shows.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. Block figures that hold no locked row are recorded in
-`doc/clkgen.rst` and in the design notes in `doc/failures/`.
+`doc/clkgen.rst` and `doc/ota_gain.rst`, runs at the crossings of the specification's ranges in
+`doc/crossings.rst`, and each design failure met so far, with its cause and fix, in `doc/failures/`.
 
 ## Tools
 
