@@ -10,6 +10,8 @@ Vrun run_board 0 {dvdd}
 Rrun run_board run 2k
 .csparam supply = {dvdd}
 
+* Each phase first checks its operating point, so that a dead bias cannot read as low noise.
+
 * DC paths for phase 2 only
 * In phase 2 nodes g and padbot have no DC path, so the operating point would rail the OTA. Two
 * 1 GH inductors close the loop at DC and are open above a few hertz, where the CDS weight that the
@@ -24,11 +26,21 @@ foreach load 10p 0
   alterparam cp1 = $load
   reset
   alter vclk dc = $&supply
+  op
+  if abs(v(xmacro.out) - 0.9) gt 0.1 | abs(i(vavdd)) lt 2e-6
+    echo "noise: the macro is not biased in phase 1"
+    quit 1
+  end
   noise v(xmacro.xcore.g, padbot) vvexc dec 10 10 1g
   setplot previous
   wrdata noise_phase1_$load onoise_spectrum
   setplot const
   alter vclk dc = 0
+  op
+  if abs(v(vout) - 0.9) gt 0.1 | abs(i(vavdd)) lt 2e-6
+    echo "noise: the macro is not biased in phase 2"
+    quit 1
+  end
   noise v(vout) vvexc dec 10 10 1g
   setplot previous
   wrdata noise_phase2_$load onoise_spectrum
