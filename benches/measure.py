@@ -96,6 +96,13 @@ def parasitic_shift(rows):
         worst = shift if worst is None else max(worst, shift)
     if worst is None:
         raise MeasureError("no parasitic case besides (0, 0)")
+    # a macro whose output does not follow Csen would show no shift at all
+    if len(base) < 2:
+        raise MeasureError("the (0, 0) case needs two Csen values")
+    low, high = min(base), max(base)
+    slope = (base[low] - base[high]) / (high - low)
+    if slope < 0.5 * VEXC / CF_NOMINAL:
+        raise MeasureError(f"Vout does not follow Csen: {slope * 1e-12:.4g} V/pF")
     return {"shift_pct": worst}
 
 

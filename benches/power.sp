@@ -12,7 +12,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 
 .csparam avdd_volts = {vdd}
 .csparam dvdd_volts = {dvdd}
-.save i(Vavdd) i(Vdvdd) i(Vvref) i(Vvexc) v(valid)
+.save i(Vavdd) i(Vdvdd) i(Vvref) i(Vvexc) v(valid) v(vout)
 
 .control
 tran 100n 803.4u
@@ -23,7 +23,9 @@ meas tran idvdd avg i(Vdvdd) from=$&from to=$&to
 meas tran ivref avg i(Vvref) from=$&from to=$&to
 meas tran ivexc avg i(Vvexc) from=$&from to=$&to
 meas tran vflag find v(valid) at=$&from
-if vflag lt 0.9
+let sample_at = to - 0.3e-6
+meas tran vsample find v(vout) at=$&sample_at
+if vflag lt 0.9 | abs(vsample - 0.9) gt 0.1
   echo "power: the macro is not converting"
   quit 1
 end

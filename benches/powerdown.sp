@@ -10,7 +10,7 @@ Vhold0 hold0_board 0 0
 Ven en_board 0 PWL(0 0 {0.75*period} 0 {0.75*period+20n} {dvdd} {6.75*period} {dvdd} {6.75*period+20n} 0)
 Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 
-.save i(Vavdd) v(valid)
+.save i(Vavdd) v(valid) v(vout)
 
 .control
 tran 100n 686.7u
@@ -18,6 +18,13 @@ let flag_at = 6*66.6667e-6 + 1e-6
 meas tran vflag find v(valid) at=$&flag_at
 if vflag lt 0.9
   echo "powerdown: the burst never reached its first flag"
+  quit 1
+end
+* check that the burst converted, Csen equal to Cref gives vref
+let sample_at = 6*66.6667e-6 - 0.3e-6
+meas tran vsample find v(vout) at=$&sample_at
+if abs(vsample - 0.9) gt 0.1
+  echo "powerdown: the burst did not convert"
   quit 1
 end
 let from = 6.75*66.6667e-6 + 100e-6

@@ -47,10 +47,21 @@ def test_transfer_recovery_error_in_ff():
 
 
 def test_parasitic_shift_picks_the_worst_in_either_order():
-    rows = [[1e-12, 0, 0, 1.0], [1e-12, 10e-12, 0, 1.0006], [1e-12, 0, 50e-12, 0.9988],
-            [3e-12, 0, 0, 0.7], [3e-12, 10e-12, 50e-12, 0.7003]]
+    rows = [[1e-12, 0, 0, 1.125], [1e-12, 10e-12, 0, 1.1256], [1e-12, 0, 50e-12, 1.1238],
+            [3e-12, 0, 0, 0.675], [3e-12, 10e-12, 50e-12, 0.6753]]
     assert measure.parasitic_shift(rows)["shift_pct"] == pytest.approx(0.2, rel=1e-6)
     assert measure.parasitic_shift(list(reversed(rows)))["shift_pct"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_parasitic_shift_refuses_an_output_that_ignores_csen():
+    stuck = [[1e-12, 0, 0, 0.9], [1e-12, 10e-12, 50e-12, 0.9], [3e-12, 0, 0, 0.9],
+             [3e-12, 10e-12, 50e-12, 0.9]]
+    with pytest.raises(measure.MeasureError):
+        measure.parasitic_shift(stuck)
+    inverted = [[1e-12, 0, 0, 0.675], [1e-12, 10e-12, 0, 0.675], [3e-12, 0, 0, 1.125],
+                [3e-12, 10e-12, 0, 1.125]]
+    with pytest.raises(measure.MeasureError):
+        measure.parasitic_shift(inverted)
 
 
 def test_parasitic_shift_needs_its_reference():
