@@ -1,8 +1,11 @@
 * ROMSI OTA loop gain in both phases
 
 * include
-.include $ROOT/cells/romsi_ota.spice
-.include $ROOT/cells/romsi_cds.spice
+.include $ROOT/cells/romsi_bias.spice
+.include $ROOT/cells/romsi_core.spice
+.include $ROOT/cells/romsi_cref_bank.spice
+.include $ROOT/cells/romsi_cf_bank.spice
+.include $ROOT/cells/romsi_buffer.spice
 
 * sources
 Vavdd avdd 0 {vdd}
@@ -44,23 +47,19 @@ Rcf0 cf0 code_high 2k
 Xbias avdd 0 bias_en ib_ota ib_buf romsi_bias
 
 * device under test
-* The core is built from its two parts here so that the probe can sit at the OTA output;
-* its wire loads are repeated from romsi_core.
-Xota avdd 0 vref g out_ota ib_ota bias_en romsi_ota
-Xcds avdd 0 vref vexc n g out padtop clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_cds
-Cw_g g 0 5f
-Cw_n n 0 15f
-Cw_out out 0 10f
-Cw_padtop padtop 0 10f
-Cw_vref vref 0 10f
+* The probe sits between the core's two loop ports, the OTA output (out_ota) and the far side of
+* Sfb (out), so that both phase loops cross it and the core is measured as drawn.
+Xcore avdd 0 vref vexc n out_ota out padtop ib_ota bias_en clk1 clk1_b clk1a clk1a_b clk2 clk2_b
++ romsi_core
 
 * loop probe, voltage and current injection at the OTA output
 Vprobe out out_ota dc 0 ac 0
 Iprobe 0 out_ota dc 0 ac 0
 
 * operating point of the phase-2 loop, whose input island has no DC path
-* 1 GOhm against 8 pF puts its corner near 20 Hz, far below the crossover.
-Rdc out g 1g
+* 1 GOhm against 8 pF puts its corner near 20 Hz, far below the crossover. The core's g is
+* labelled in its layout, so the extracted netlist keeps the name.
+Rdc out xcore.g 1g
 
 * banks, buffer and wire loads of the macro
 Xcref avdd 0 dvdd 0 n vexc clk1 clk1_b clk2 clk2_b

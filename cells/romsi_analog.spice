@@ -1,4 +1,10 @@
 * ROMSI analog macro
+.include romsi_bias.spice
+.include romsi_clkgen.spice
+.include romsi_core.spice
+.include romsi_cref_bank.spice
+.include romsi_cf_bank.spice
+.include romsi_buffer.spice
 
 .subckt romsi_analog avdd avss dvdd dvss vref vexc clk bias_en run
 + cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0 cf4 cf3 cf2 cf1 cf0 padtop padbot vout
@@ -8,7 +14,8 @@ Xbias avdd avss bias_en ib_ota ib_buf romsi_bias
 Xclock dvdd dvss clk run clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_clkgen
 
 * charge amplifier with CDS
-Xcore avdd avss vref vexc padbot out padtop ib_ota bias_en clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_core
+* out and fb are the two sides of the OTA loop, joined here
+Xcore avdd avss vref vexc padbot out out padtop ib_ota bias_en clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_core
 
 * capacitor banks
 Xcref avdd avss dvdd dvss padbot vexc clk1 clk1_b clk2 clk2_b

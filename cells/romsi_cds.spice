@@ -1,13 +1,15 @@
 * ROMSI CDS and bottom-plate switches
 
-.subckt romsi_cds avdd avss vref vexc n g out padtop clk1 clk1_b clk1a clk1a_b clk2 clk2_b
+.subckt romsi_cds avdd avss vref vexc n g fb padtop clk1 clk1_b clk1a clk1a_b clk2 clk2_b
 
 * CDS capacitor
 * Four 32 um squares give 7.3 pF at low cap and 9.3 pF at high cap, inside 7 to 10 pF.
-XCcds_0 n g sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCcds_1 n g sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCcds_2 n g sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCcds_3 n g sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* The bottom plates (met3, second terminal) sit on N, which Sbp and the loop hold, because they
+* carry the larger parasitic and face the substrate. The top plates are on g.
+XCcds_0 g n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCcds_1 g n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCcds_2 g n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCcds_3 g n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * bottom-plate switch
 * An lvt nfet carries the current, because at ss, 1.7 V and 0 C neither standard device conducts well at 0.9 V.
@@ -15,8 +17,8 @@ XMbottom_n n clk1a vref avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0
 XMbottom_p n clk1a_b vref avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size, its injection opposes the nfet's
 
 * feedback switch
-XMfeedback_n g clk1 out avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 kOhm at slow, its pole with Ccds stays near 2 MHz
-XMfeedback_p g clk1_b out avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size, its injection opposes the nfet's
+XMfeedback_n g clk1 fb avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 kOhm at slow, its pole with Ccds stays near 2 MHz
+XMfeedback_p g clk1_b fb avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size, its injection opposes the nfet's
 
 * excitation switches
 XMground padtop clk1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full gate drive at 0 V, under 1 kOhm at slow, a whole phase to discharge padtop
