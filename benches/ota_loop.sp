@@ -62,7 +62,7 @@ Iprobe 0 out_ota dc 0 ac 0
 Rdc out xcore.g 1g
 
 * banks, buffer and wire loads of the macro
-Xcref avdd 0 dvdd 0 n vexc clk1 clk1_b clk2 clk2_b
+Xcref avdd 0 dvdd 0 n vexc vref clk1 clk1_b clk2 clk2_b
 + cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0 romsi_cref_bank
 Xcf avdd 0 dvdd 0 n out vref clk1 clk1_b clk2 clk2_b cf4 cf3 cf2 cf1 cf0 romsi_cf_bank
 Xbuffer avdd 0 out vout ib_buf bias_en romsi_buffer

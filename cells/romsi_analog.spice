@@ -18,7 +18,7 @@ Xclock dvdd dvss clk run clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_clkgen
 Xcore avdd avss vref vexc padbot out out padtop ib_ota bias_en clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_core
 
 * capacitor banks
-Xcref avdd avss dvdd dvss padbot vexc clk1 clk1_b clk2 clk2_b
+Xcref avdd avss dvdd dvss padbot vexc vref clk1 clk1_b clk2 clk2_b
 + cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0 romsi_cref_bank
 Xcf avdd avss dvdd dvss padbot out vref clk1 clk1_b clk2 clk2_b cf4 cf3 cf2 cf1 cf0 romsi_cf_bank
 

@@ -60,3 +60,55 @@ project that now covers the finding.
      - minor
      - Ccds floor raised to 7 pF, and the load rule stated as the series value.
      - ``noise`` bench, every corner
+
+Code changes, the drawn core and the resistive mode
+---------------------------------------------------
+
+The rules for changing codes and modes, the drawn core and the resistive mode were added to the plan
+after the whole circuit ran at every corner on the schematic, and were reviewed in the same way by
+hand. The last finding came from reading the first netlists against the drawn-core plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A Cref unit deselected in phase 2 keeps a floating top plate while its bottom plate returns to
+       vexc, so the plate rises to about 1.8 V, and leakage moves an idle plate as well. When the code
+       selects the unit again in phase 1, it returns about 1.8 pC to N (69 mV on 26 pF). Ccds passes
+       the step to g, and the OTA cannot settle it before phase 2, so the next sample is spoiled.
+     - serious
+     - Every deselected unit of both banks has its top plate held at vref by a small switch on the
+       inverse select, so it rejoins N with its phase-1 charge. Codes change while clk is high and at
+       least 2 us before it falls.
+     - ``code_change`` bench, every corner, at most 0.1% of span
+   * - Raising mode in phase 1, 1 us before clk falls, at 1 kHz with a 1.3 MOhm sensor, kicks vres by
+       92 mV through Cres. It recovers with a 17 us time constant, so the next sample keeps 66 mV at
+       Vout (11% of span) while valid stays high.
+     - serious
+     - mode changes only while en is low, and the hold-off of at least two cycles lets vres settle.
+     - Not covered yet. The resistive mode is not built, and its mode-change bench with it.
+   * - Once romsi_core is extracted as one flat netlist, the OTA loop of phase 1 (out, Sfb, g, inn)
+       lies wholly inside it, so no loop-gain probe can be placed, and the schematic fallback has no
+       wire loads.
+     - serious
+     - romsi_core brings the OTA output (out) and the far side of Sfb (fb) out as two ports, which
+       romsi_analog joins. Both phase loops cross that break.
+     - ``ota_loop`` bench on the extracted core, both phases, every corner
+   * - Eight Rsen values at 1 kHz, three cycles each, simulate 24 ms, about 75 CPU minutes a corner,
+       which alone exceeds the 30 minutes allowed for a signoff run.
+     - serious
+     - The signoff bench runs at 15 kHz with Iref = 10 uA and Rsen from 50 to 130 kOhm, which covers the
+       same vres range through the same Cres and Cf. The 1 kHz sweep up to 1.3 MOhm becomes a make
+       target with recorded results.
+     - Not covered yet. The resistive mode is not built.
+   * - Ccds had its bottom plates (met3, the larger parasitic, facing the substrate) on g, the OTA
+       input, which floats in phase 2. Substrate noise and the bottom-plate capacitance then sit on the
+       high-impedance node, and the kit's MIM model shows neither.
+     - minor
+     - Bottom plates on N, which Sbp and the loop hold and which already carries Cp1, and top plates
+       on g. The schematic names the top plate first, as the drawing has it.
+     - LVS of the drawn core, and the extracted core in every bench that holds it
