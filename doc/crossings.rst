@@ -126,9 +126,14 @@ with BENCH one of parasitics, power and code_change, and BLOCK one of clkgen and
 
 The OTA misses both of its gain limits at ff, 1.9 V and 70 C with high res and cap. The gain is
 75.5 dB with the output at 0.9 V and falls to 71.2 dB at 0.5 V and 68.6 dB at 0.45 V, while the
-three signoff corners give 81.6 dB or more at 0.9 V. The circuit has not been changed for it. Over
-the output range that the macro reaches at this crossing (0.713 to 1.228 V in the parasitics run)
-the gain stays at 74.5 dB or more.
+three signoff corners give 81.6 dB or more at 0.9 V. The high-res corner raises the drop across the
+sink degeneration resistors by about 45 mV, while the cascode gate stack that sets the sinks'
+drain voltage holds no resistor and does not follow. The sinks are then left with 92 mV across
+them against 138 mV at the fast corner, close to the edge of saturation, and their output
+resistance falls. Over the output range that the macro reaches at this crossing (0.713 to 1.228 V
+in the parasitics run) the gain stays at 74.5 dB or more, which still leaves a loop gain near
+60 dB in phase 2. The circuit has not been changed for it, and the miss stands on the pending
+list (``doc/failures/ota-gain-high-res.rst``).
 
 The offset bench holds Csen at an ideal 2 pF against the Cref bank at code 80, whose MIM units
 follow the cap corner, so at these crossings its figure is mostly the bank's corner shift and not
