@@ -2,18 +2,30 @@
 
 CORNERS = tt slow fast
 SEQUENCER = build/romsi_sequencer.vvp
+LAYOUT = build/layout/romsi_core.gds
+CONFIGURATIONS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLKGEN_RUNS = build/clkgen
 
 PYTHON ?= python3
 SWEEP_SAMPLES = build/signoff/romsi.sim.transfer/spec/transfer/tt/transfer_samples.txt
 
-.PHONY: all banks gmid test check sweep clkgen ota-gain clean
+.PHONY: all banks layout layout-plot gmid test check sweep clkgen ota-gain clean
 
-all: $(SEQUENCER) banks
+all: $(SEQUENCER) banks layout
 
 # write the bank netlists, one MIM instance a unit
 banks:
 	$(PYTHON) tools/make_banks.py
+
+# draw the core
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/romsi_core.py
+	$(PYTHON) layout/romsi_core.py
+
+# render the drawn core for the documents
+layout-plot: $(LAYOUT)
+	$${PYTHON_EXE:-python3} layout/plot_core.py
 
 # rebuild the gm/ID tables from ngspice sweeps (about two minutes)
 gmid:
@@ -23,11 +35,17 @@ gmid:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then every signoff check at every corner
+# unit tests, then every signoff check of every configuration at every corner
+# Each configuration runs even when one before it fails, and any failure fails the target.
 check: test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/romsi.toml
+	@failed=""; \
+	for configuration in $(CONFIGURATIONS); do \
+	  echo "signoff run $$configuration"; \
+	  signoff run $$configuration || failed="$$failed $$configuration"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 # convert the eight-point Csen sweep at tt and recover Csen from Vout
 sweep: all
@@ -112,4 +130,4 @@ endef
 export CLKGEN_TABLE
 
 clean:
-	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain
+	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout

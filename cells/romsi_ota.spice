@@ -66,11 +66,6 @@ XCload_1 out avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCload_2 out avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCload_3 out avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* wire loads
-Cw_fold_plus fold_plus avss 5f $ wire load estimate
-Cw_fold_minus fold_minus avss 5f $ wire load estimate
-Cw_mirror mirror avss 5f $ wire load estimate
-
 * power-down clamps
 XMoff_ib ib en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMoff_pcascode pcascode en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
