@@ -141,14 +141,18 @@ def mim(x, y, size):
 
 # Rows
 
-def row(x, upper, devices, nfet, lvt=(), tight=()):
+def row(x, upper, devices, nfet, lvt=(), tight=(), order=None):
     """Place islands of (width, length, gates, strips) in a ring, with met2 tracks above and below.
 
     upper is the top of the row's highest track, and an island listed in tight sits at the minimum
-    diffusion spacing from the next one. Returns the bottom of the row's lowest track.
+    diffusion spacing from the next one. order, where given, lists the tracks above from the ring
+    outwards. Returns the bottom of the row's lowest track.
     """
     supply = "avss" if nfet else "avdd"
     above = [supply] + [net for net in dict.fromkeys(n for d in devices for n in d[3]) if net != supply]
+    if order is not None:
+        assert sorted(order) == sorted(above), f"track order {order} is not {above}"
+        above = order
     below = list(dict.fromkeys(n for d in devices for n in d[2]))
     height = max(d[0] for d in devices)
     ring_top = upper - 1.5 - (len(above) - 1) * TRACK_PITCH - 1.5
@@ -295,14 +299,18 @@ def main():
     switches = [(1, 0.15, ["clk1a_b"], ["n", "vref"]),
                 (2, 0.15, ["clk1_b"], ["g", "fb"]),
                 (1, 0.15, ["clk2_b"], ["padtop", "vexc"])]
-    bottom = row(0.0, bottom - 3.0, switches, nfet=False)
+    # Keep the g track between the supply and vref, because coupling from fb (out) to g adds to Cf
+    # multiplied by the noise gain: 4.3 fF beside fb cost 0.4% of gain.
+    bottom = row(0.0, bottom - 3.0, switches, nfet=False,
+                 order=["avdd", "g", "vref", "n", "vexc", "padtop", "fb"])
 
     # place nfet switches
     switches = [(1, 0.15, ["clk1a"], ["n", "vref"]),
                 (2, 0.15, ["clk1"], ["g", "fb"]),
                 (7, 0.15, ["clk2"], ["padtop", "vexc"]),
                 (1, 0.15, ["clk1"], ["padtop", "avss"])]
-    bottom = row(0.0, bottom - 3.0, switches, nfet=True, lvt=(0, 1, 2))
+    bottom = row(0.0, bottom - 3.0, switches, nfet=True, lvt=(0, 1, 2),
+                 order=["avss", "g", "vref", "n", "vexc", "padtop", "fb"])
 
     # place input pair
     strips, gates = ["tail"], []
