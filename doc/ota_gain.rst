@@ -25,4 +25,6 @@ figures below are of the schematic and come from that command.
      - 78.8
      - 76.8
 
-The gain was not run at the crossings of the specification's ranges with this OTA.
+At the crossings of the specification's ranges the same bench misses both limits at ff, 1.9 V and
+70 C with high res and cap (75.5 and 68.6 dB). Those runs and the cause are in ``doc/crossings.rst``
+and ``doc/failures/ota-gain-high-res.rst``, and the miss stands on the pending list.

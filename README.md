@@ -29,34 +29,45 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 
 ## Results
 
-Figures of the schematic (junction areas and estimated wire loads, no layout yet), from one
-`signoff run signoff/romsi.toml` of this tree through `.ci/run` on a clean clone. The worst figure is
-taken over tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low
-res and cap), except where a row names one corner.
+Figures from one `.ci/run` of this tree on a clean clone with an empty HOME, which ran
+`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 587 s. Every bench that
+holds the core simulates the extraction of the drawn romsi_core (capacitance only), with the other
+blocks from their schematics, with junction areas and estimated wire loads. `buffer_loop` and
+`startup` hold no core and are schematic alone. The worst figure is taken over tt (1.8 V, 27 C),
+slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap), except where a
+row names one corner.
 
 | row | worst figure | where | limit | status | from |
 |---|---|---|---|---|---|
-| inl | 0.0080 % of span | slow | at most 0.25 | met | schematic, `transfer` |
-| parasitic_shift | 0.125 % of span | slow | at most 0.2 | met | schematic, `parasitics` |
-| offset | 2.97 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | schematic, `offset` |
-| noise | 1.64 fF rms (estimate from .noise) | fast | at most 2 | met | schematic, `noise` |
-| wake_error | 0.0033 % of span | fast | at most 0.1 | met | schematic, `wake` |
-| wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | schematic, `wake` |
-| powerdown_current | 0.96 nA | fast | at most 200 | met | schematic, `powerdown` |
-| active_power | 13.06 uW | tt | at most 22 | met | schematic, `power` |
-| function_typical | 9.79 fF | tt | at most 26 | met | schematic, `transfer` |
-| function_gain | 13.96 % | fast | within +/-20 | met | schematic, `transfer` |
-| ota_stability | 85.1 deg | slow | at least 60 | met | schematic, `ota_loop` |
+| inl | 0.0099 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
+| inl (romsi_core configuration) | 0.0094 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
+| parasitic_shift | 0.121 % of span | fast | at most 0.2 | met | extracted core, `parasitics` |
+| offset | 3.19 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted core, `offset` |
+| noise | 1.62 fF rms (estimate from .noise) | fast | at most 2 | met | extracted core, `noise` |
+| wake_error | 0.0067 % of span | fast | at most 0.1 | met | extracted core, `wake` |
+| wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | extracted core, `wake` |
+| powerdown_current | 1.00 nA | fast | at most 200 | met | extracted core, `powerdown` |
+| active_power | 13.07 uW | tt | at most 22 | met | extracted core, `power` |
+| function_typical | 12.5 fF | tt | at most 26 | met | extracted core, `transfer` |
+| function_gain | 13.69 % | fast | within +/-20 | met | extracted core, `transfer` |
+| ota_stability | 84.8 deg | slow | at least 60 | met | extracted core, `ota_loop` |
 | buffer_stability | 70.7 deg | fast | at least 60 | met | schematic, `buffer_loop` |
 | bias_startup | 10.7 us | slow | at most 100 | met | schematic, `startup` |
-| span_over_noise (stretch) | 66.5 dB (estimate from .noise) | fast | at least 70 | missed, gates nothing | schematic, `noise` |
+| code_change (own row) | 0.0047 % of span | slow | at most 0.1 | met | extracted core, `code_change` |
+| span_over_noise (stretch) | 66.5 dB (estimate from .noise) | fast | at least 70 | missed, gates nothing | extracted core, `noise` |
 | model_agreement | none | | at most 2 mV | not built | |
 | logic_failures, logic_checks, logic_reset_unknowns | none | | 0, at least 10, 0 | not built | |
 | flow_violations, flow_setup_slack, flow_hold_slack | none | | 0, at least 0, at least 0 | not built | |
 
-At tt the eight-point sweep gives Vout from 0.610 to 1.193 V with an INL of 0.0044% of span. The
-spans at slow (0.714 to 1.228 V) and fast (0.488 to 1.154 V) follow the MIM model's corners, as
-`function_gain` shows.
+The core configuration ends SIGNOFF PASS: zero errors in Magic's full rules and in the kit's KLayout
+deck, an LVS match of 52 devices and 16 ports, 61682 um2 and 1748 fF of extracted wiring
+capacitance. Its planted layout fault is caught by LVS, and the buffer fault of the models
+configuration by `buffer_stability` at every corner. The models configuration ends SIGNOFF OPEN,
+with only the rows of parts not built yet failing.
+
+At tt the eight-point sweep gives Vout from 0.610 to 1.192 V with an INL of 0.0096% of span. The
+spans at slow (0.714 to 1.227 V) and fast (0.489 to 1.154 V) follow the MIM model's corners, as
+`function_gain` shows. The drawn core is described, with its plot, in `doc/core_layout.rst`.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. Block figures that hold no locked row are recorded in
@@ -71,7 +82,9 @@ PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Debian's `make`, `python3`, `python3-numpy` and `python3-pytest` are installed by `.ci/run`.
+Debian's `make`, `patch`, `python3`, `python3-numpy`, `python3-pytest` and `python3-venv` are installed by
+`.ci/run`, which also installs gdstk 1.0.2 from PyPI into a virtual environment on Debian's Python
+(build/venv) for the layout script.
 
 ## Getting started
 
@@ -82,6 +95,10 @@ Convert the eight-point Csen sweep at tt and print Vout with the recovered Csen:
 Run the unit tests and the whole sign-off, as CI does:
 
     make check
+
+Draw the core and write build/layout/romsi_core.gds (CI does this before every run):
+
+    make layout
 
 `make clkgen` and `make ota-gain` run block benches at the three corners, and `make gmid` rebuilds the
 gm/ID tables in `tools/gmid/` from ngspice sweeps.
@@ -115,7 +132,8 @@ the default code 2 flags edge 6.
 | cells/ | one SPICE subcircuit a block, and romsi_analog, which joins them |
 | rtl/ | romsi_sequencer.sv |
 | benches/ | ngspice decks, the testbench fixture, the sequencer co-simulation harness and `measure.py` |
+| layout/ | `romsi_core.py`, the gdstk script that draws the core, and `plot_core.py`, which renders it |
 | tools/ | the gm/ID table builder and the bank netlist writer |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | unit tests of the measurement script |
-| doc/ | design review, clock generator figures and design notes |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
+| tests/ | unit tests of the measurement script, and the planted faults in `faults/` |
+| doc/ | design review, crossing runs, block figures, the layout plot and design failure notes |
