@@ -108,6 +108,19 @@ foreach phase 1 1a 2
   end
   foreach cp1 0 10p
     alter cp1 = $cp1
+
+    * check that the loop is closed at DC
+    * A phase-2 loop whose Rdc misses g (a net renamed in the extraction) leaves the OTA at a rail,
+    * where the loop gain would still show a crossover.
+    let level = -1
+    op
+    let level = v(out)
+    destroy all
+    if abs(level - 0.9) > 0.1
+      echo "phase $phase cp1 $cp1: OTA output at $&level V, the loop is not closed at DC"
+      let failed = failed + 1
+    end
+
     destroy all
     alter @vprobe[acmag] = 1
     alter @iprobe[acmag] = 0

@@ -6,7 +6,7 @@ What was seen
 
 The first extraction of the drawn core moved the transfer at tt from a gain error of -0.30% on the
 schematic to -0.72%, and the largest Csen recovery error from 9.9 to 15.2 fF. Both rows were still
-met. The INL did not move. The runs were::
+met, and the INL stayed under 0.01% of span. The runs were::
 
     signoff sim signoff/romsi.toml transfer --corner tt --out build/lead/x_transfer
 
