@@ -9,7 +9,7 @@ CLKGEN_RUNS = build/clkgen
 PYTHON ?= python3
 SWEEP_SAMPLES = build/signoff/romsi.sim.transfer/spec/transfer/tt/transfer_samples.txt
 
-.PHONY: all banks layout layout-plot gmid test check sweep clkgen ota-gain clean
+.PHONY: all banks layout layout-plot gmid test check sweep clkgen ota-gain flow clean
 
 all: $(SEQUENCER) banks layout
 
@@ -59,75 +59,45 @@ ota-gain: all
 	done
 	! grep -q '| \(missed\|not measured\)' $(foreach corner,$(CORNERS),build/ota_gain/$(corner)/spec/table.md)
 
+# route the sequencer in the stock flow and time the slow and fast corners (about a minute)
+flow:
+	$(PYTHON) flow/bench.py build/flow
+
 # compile the sequencer for d_cosim
 $(SEQUENCER): rtl/romsi_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
 # run the clock generator bench at each corner
-# signoff sim exits 0 on a missed row, so the table is written first and then every status is
-# checked.
+# signoff sim exits 1 on a missed row, which ends the loop before the table is written. The status
+# check after the table still fails the target on a row missed or not measured in a run that exited 0.
 clkgen:
 	for corner in $(CORNERS); do \
 	  echo "clkgen at $$corner"; \
 	  signoff sim benches/blocks.toml clkgen --corner $$corner --out $(CLKGEN_RUNS)/$$corner || exit 1; \
 	done
-	awk -F' [|] ' -v corners="$(CORNERS)" "$$CLKGEN_TABLE" \
-	  $(foreach corner,$(CORNERS),$(CLKGEN_RUNS)/$(corner)/spec/table.md) > doc/clkgen.rst
+	$(PYTHON) tools/datasheet_plots.py clkgen-table $(CLKGEN_RUNS) $(CORNERS) > doc/clkgen.rst
 	! grep -q '| \(missed\|not measured\)' \
 	  $(foreach corner,$(CORNERS),$(CLKGEN_RUNS)/$(corner)/spec/table.md)
 
-# format the three corner tables as one reStructuredText table
-define CLKGEN_TABLE
-BEGIN {
-    count = split(corners, corner, " ")
-}
-FNR == 1 {
-    file++
-}
-/^[|] / && FNR > 2 {
-    sub(/^[|] /, ""); sub(/ [|]$$/, "")
-    if (file == 1) {
-        rows++; name[rows] = $$1; limit[rows] = $$2; unit[rows] = $$4
-    }
-    value = ($$3 == "") ? "none" : $$3
-    if ($$8 !~ /^met/) value = value " (" $$8 ")"
-    cell[file, $$1] = value
-}
-END {
-    print "Clock generator timing"
-    print "======================"
-    print ""
-    print "romsi_clkgen makes the two non-overlapping phases from the clock with a pair of"
-    print "cross-coupled NAND gates. Two long-channel inverters in each branch set both the gap"
-    print "and the lead of clk1a, which is taken ahead of them."
-    print ""
-    print "The table gives the figures of the schematic from benches/clkgen.sp, with 0.5 pF on"
-    print "clk1, clk1_b, clk2 and clk2_b, 0.1 pF on clk1a and clk1a_b, and a 15 kHz clock through"
-    print "2 kOhm with 20 ns edges. The limits are those of benches/blocks.toml. You can make the"
-    print "table again with ``make clkgen``, which runs these commands::"
-    print ""
-    for (c = 1; c <= count; c++)
-        print "    signoff sim benches/blocks.toml clkgen --corner " corner[c] " --out build/clkgen/" corner[c]
-    print ""
-    print ".. list-table::"
-    print "   :header-rows: 1"
-    print ""
-    print "   * - Figure"
-    print "     - Limit"
-    print "     - Unit"
-    for (c = 1; c <= count; c++)
-        print "     - " corner[c]
-    for (r = 1; r <= rows; r++) {
-        print "   * - " name[r]
-        print "     - " limit[r]
-        print "     - " unit[r]
-        for (c = 1; c <= count; c++)
-            print "     - " ((c, name[r]) in cell ? cell[c, name[r]] : "none")
-    }
-}
-endef
-export CLKGEN_TABLE
+# draw the datasheet plots in doc/ from their own runs (about 8 minutes)
+# signoff sim also judges the typical-only function_typical row at slow and fast and exits 1 there,
+# so the transfer status is not used. The plot script fails on a missing or garbled samples file.
+PLOT_RUNS = build/plots
+MATPLOTLIB = matplotlib==3.10.8
+
+.PHONY: plots
+plots: all
+	/usr/bin/python3 -m venv --system-site-packages build/venv
+	build/venv/bin/python3 -m pip install -q --disable-pip-version-check $(MATPLOTLIB)
+	for corner in $(CORNERS); do \
+	  echo "transfer at $$corner"; \
+	  signoff sim signoff/romsi.toml transfer --corner $$corner --out $(PLOT_RUNS)/transfer/$$corner \
+	    || echo "plots: signoff sim exited non-zero at $$corner"; \
+	done
+	signoff sim signoff/romsi.toml noise --corner tt --out $(PLOT_RUNS)/noise/tt
+	signoff sim benches/datasheet.toml curve_wakeup --corner tt --out $(PLOT_RUNS)/wakeup/tt
+	build/venv/bin/python3 tools/datasheet_plots.py plots $(PLOT_RUNS)
 
 clean:
-	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout
+	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model

@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clk1 falling to clk2 rising, at half supply | at least 50, at most 200 | 40.2 | ns | slow | 40.2 | missed on the schematic |
