@@ -9,7 +9,7 @@ CLKGEN_RUNS = build/clkgen
 PYTHON ?= python3
 SWEEP_SAMPLES = build/signoff/romsi.sim.transfer/spec/transfer/tt/transfer_samples.txt
 
-.PHONY: all banks layout layout-plot gmid test check sweep clkgen ota-gain flow clean
+.PHONY: all banks layout layout-plot gmid test check sweep model clkgen ota-gain flow clean
 
 all: $(SEQUENCER) banks layout
 
@@ -51,6 +51,12 @@ check: test
 sweep: all
 	signoff sim signoff/romsi.toml transfer --corner tt
 	$(PYTHON) benches/measure.py recover $(SWEEP_SAMPLES)
+
+# print Vout and the recovered Csen from the real-number model at tt, for example
+# make model CSEN="0.7p 1.5p" CREF=80 CF=15
+model:
+	$(PYTHON) model/sweep.py --params model/romsi_tt.params $(if $(CREF),--cref $(CREF)) \
+	  $(if $(CF),--cf $(CF)) $(CSEN)
 
 # OTA gain over the output range at each corner
 ota-gain: all

@@ -1,0 +1,363 @@
+ROMSI datasheet
+===============
+
+ROMSI is a switched-capacitor capacitance-to-voltage macro for an always-on SKY130 sensor hub. Once
+every clock cycle it converts the capacitance of a proximity, touch or humidity electrode into a
+voltage:
+
+.. code-block:: text
+
+    Vout = Vref + (Cref - Csen) x Vexc / Cf
+
+    Cref = cref x 25 fF            Cf = (cf + 1) x 250 fF            Vref = Vexc = 0.9 V
+
+A 0.9 V excitation step drives charge through the sensor and, with the opposite sign, through the
+Cref bank into a charge-sensitive amplifier, which integrates the difference on the Cf bank.
+Correlated double sampling stores the OTA's offset and flicker noise on a capacitor in the reset
+phase, and bottom-plate sampling opens the switch from the sensor pin to vref on an early phase,
+clk1a, ahead of every other phase-1 switch, so the charge that the switches inject does not depend
+on Csen. A Miller buffer drives vout, and a synthesisable sequencer wakes the macro from power-down
+and flags the first valid sample. Every analog block is made of SKY130 transistors, MIM capacitors
+and poly resistors. At the default codes (Cref 80, Cf 15) a Csen from 0.7 to 3.3 pF gives Vout from
+1.2 to 0.6 V.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 54
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - avdd, avss
+     - 1.7 to 1.9 V
+     - supply
+     - bias, OTA, buffer and switch wells
+   * - dvdd, dvss
+     - equal to avdd
+     - supply
+     - clock generator, bank switch drivers and sequencer
+   * - vref
+     - 0.9 V
+     - input
+     - OTA reference and Cf reset level
+   * - vexc
+     - 0.9 V
+     - input
+     - excitation and Cref level, kept apart from vref
+   * - clk
+     - dvdd
+     - input
+     - 15 kHz, high in phase 1 (reset), low in phase 2 (amplify)
+   * - rst_n
+     - dvdd
+     - input
+     - asynchronous reset of the sequencer, active low
+   * - en
+     - dvdd
+     - input
+     - synchronous to clk, high to convert, low for power-down
+   * - holdoff[1:0]
+     - dvdd
+     - input
+     - hold-off of holdoff + 2 cycles after the bias is enabled
+   * - cref[7:0]
+     - dvdd
+     - input
+     - Cref code, 25 fF a step
+   * - cf[4:0]
+     - dvdd
+     - input
+     - Cf code, Cf = (code + 1) x 250 fF
+   * - padtop
+     - analog
+     - output
+     - excitation side of the sensor
+   * - padbot
+     - analog
+     - input
+     - sensing side of the sensor, the amplifier's input node N
+   * - vout
+     - analog
+     - output
+     - result, valid at the rising clock edge that ends phase 2, 2 pF load
+   * - valid
+     - dvdd
+     - output
+     - high from the first valid sample until en falls
+
+Connect the sensor between padtop and padbot. The pad capacitances Cp1 (padbot to ground, up to
+10 pF) and Cp2 (padtop to ground, up to 50 pF) and a sensor shunt conductance Gs of 10 nS are part
+of every run below.
+
+Operation
+---------
+
+While clk is high (phase 1) the amplifier is reset in unity gain, Cf is discharged and padtop sits
+at avss. When clk falls (phase 2) padtop steps to vexc and each selected Cref unit steps the other
+way, so vout settles to the transfer value above during phase 2. Sample vout at the rising edge
+that ends phase 2. During phase 1 vout returns to about vref.
+
+In power-down (en low) the bias, the OTA and the buffer are off, vout is clamped to avss and valid
+is low. The avdd current is then about 1 nA. The resistive-sensor mode of the specification is not
+built yet, so the macro has no mode pin.
+
+Timing
+------
+
+en is sampled at the rising edges of clk. The edge that first samples en high is edge 1, and it
+starts the bias. The sequencer then holds the macro in phase 1 for holdoff + 2 cycles, while the
+bias starts and the CDS capacitor settles, and the first flagged sample is taken at edge
+holdoff + 4. valid rises just after that edge and stays high until en falls. The edge that samples
+en low returns the macro to power-down, so a fall of en in either phase takes effect within one
+clock. rst_n clears the sequencer at once and powers the macro down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - holdoff
+     - Cycles in phase 1 before the first conversion
+     - Edge of the first flagged sample
+   * - 0
+     - 2
+     - 4
+   * - 1
+     - 3
+     - 5
+   * - 2 (default)
+     - 4
+     - 6
+   * - 3
+     - 5
+     - 7
+
+Each conversion starts from a reset Cf, so a sample carries nothing from the cycle before. You can
+change cref and cf:
+
+- in power-down, or
+- while clk is high, at least 2 us before it falls. The sample at the end of the following phase
+  2 is then valid at the new code.
+
+A code change during phase 2 spoils the sample at the end of that phase alone, and the next one is
+valid again. valid does not fall for a code change, so discard that sample yourself.
+
+The sequencer is timed at a 20 ns clock period (50 MHz), far above the 15 kHz macro clock, so it
+never limits the clock. The clock rate of the macro itself is 15 kHz.
+
+.. image:: wakeup.png
+   :width: 100%
+
+The wake-up above is a transistor-level run at tt with the extracted core, hold-off code 2 and
+Csen = 0.7 pF (``signoff sim benches/datasheet.toml curve_wakeup --corner tt``). The avdd current is
+plotted from a run with gear integration. It is 0.33 nA in power-down and 6.9 uA while converting,
+with a spike at each clock edge that the plot clips.
+
+Recovering Csen and choosing codes
+----------------------------------
+
+Recover the sensor capacitance from a valid sample with
+
+.. code-block:: text
+
+    Csen = Cref - (Vout - Vref) x Cf / Vexc
+
+Choose Cref near the middle of your sensor's range, so that Vout sits near vref there, and choose Cf
+so that the whole range keeps Vout between 0.6 and 1.2 V, that is Cf at least
+(Csen_max - Csen_min) x 0.9 V / 0.6 V. The OTA and the buffer hold their gain from 0.45 to 1.26 V,
+which leaves margin for the spread of the MIM capacitors over the corners. Because the bank units
+move with process, the slope of Vout against Csen spreads by about -12% to +14% over the corners,
+so calibrate the gain once against a known capacitance where the absolute value matters. At tt the
+nominal equation recovers Csen within 12.5 fF over the 0.7 to 3.3 pF sweep.
+
+.. image:: transfer.png
+   :width: 100%
+
+The transfer above is Vout of the eight-point Csen sweep at tt, slow and fast with Cref 80 and Cf 15,
+on the extracted core, and below it the residue from the best-fit line in % of the 0.6 V span. It
+comes from ``signoff sim signoff/romsi.toml transfer --corner C`` at each corner.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, high resistance and capacitance) and fast
+(ff, 1.9 V, 70 C, low resistance and capacitance). Minimum and maximum are taken over the three
+corners, and the offset over 20 mismatch samples at tt. Unless a row says otherwise the conditions
+are Cref 80, Cf 15, Csen = 2 pF, Gs = 10 nS, Cp1 = 10 pF, Cp2 = 50 pF, 2 pF on vout, vref and vexc
+from 0.9 V through 1 kOhm, and a 15 kHz clock. Every figure comes from ``signoff run
+signoff/romsi.toml`` in the CI run that the README's Results section names. "Extracted" means the
+extraction of the drawn core with the other blocks as schematics, "schematic" the schematics alone,
+and "model" the real-number model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 10 36
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Conditions and source
+   * - Vout at Csen = 3.3 pF
+     - 0.489
+     - 0.610
+     - 0.714
+     - V
+     - extracted, ``transfer``
+   * - Vout at Csen = 0.7 pF
+     - 1.154
+     - 1.192
+     - 1.227
+     - V
+     - extracted, ``transfer``
+   * - Nonlinearity (INL)
+     - 0.0052
+     - 0.0096
+     - 0.0099
+     - % of span
+     - best-fit line over eight Csen values from 0.7 to 3.3 pF, extracted, ``transfer``
+   * - Gain error
+     - -12.3
+     - -0.5
+     - 13.7
+     - %
+     - slope against 0.9 V / Cf, extracted, ``transfer``
+   * - Csen recovery error
+     -
+     - 12.5
+     -
+     - fF
+     - nominal equation at tt only, extracted, ``transfer``
+   * - Parasitic shift
+     - 0.098
+     - 0.098
+     - 0.121
+     - % of span
+     - Cp1 from 0 to 10 pF and Cp2 from 0 to 50 pF, Csen 0.7 and 3.3 pF, extracted, ``parasitics``
+   * - Offset, Vout - Vref at Csen = Cref
+     - -0.26
+     - 1.46
+     - 3.19
+     - mV
+     - mean and mean -3 and +3 sigma of 20 mismatch samples at tt, untrimmed, extracted,
+       ``offset``
+   * - Input-referred noise
+     - 1.27
+     - 1.42
+     - 1.62
+     - fF rms
+     - estimate from .noise, extracted, ``noise``
+   * - Span over noise
+     - 66.5
+     - 67.5
+     - 68.2
+     - dB
+     - Cp1 = 0, estimate from .noise, extracted, ``noise``
+   * - First flagged sample error
+     - 0.0017
+     - 0.0017
+     - 0.0067
+     - % of span
+     - against the settled value, Csen 0.7 pF, hold-off codes 0 and 3, extracted, ``wake``
+   * - First flagged edge at hold-off code 3
+     - 7
+     - 7
+     - 7
+     - edge
+     - extracted, ``wake``
+   * - Error after a code change
+     - 0
+     - 0
+     - 0.0047
+     - % of span
+     - first sample after a change while clk is high, 2 us before it falls, extracted,
+       ``code_change``
+   * - Active power
+     -
+     - 13.07
+     -
+     - uW
+     - every supply and reference, tt only, extracted, ``power``
+   * - Power-down current on avdd
+     - 0.27
+     - 0.51
+     - 1.00
+     - nA
+     - clock running, extracted, ``powerdown``
+   * - OTA phase margin
+     - 84.8
+     - 85.5
+     - 85.5
+     - deg
+     - worst of both phases and Cp1 of 0 and 10 pF, extracted, ``ota_loop``
+   * - Buffer phase margin
+     - 70.7
+     - 75.4
+     - 77.5
+     - deg
+     - 2 pF load, schematic, ``buffer_loop``
+   * - Bias start-up
+     - 8.5
+     - 9.6
+     - 10.7
+     - us
+     - to 90% of the final current, schematic, ``startup``
+   * - Model against transistors
+     -
+     - 0.086
+     - 0.181
+     - mV
+     - largest difference over the eight-point sweep, tt and slow only, model and extracted,
+       ``model``
+   * - Sequencer setup slack
+     - 12.49
+     -
+     -
+     - ns
+     - 20 ns period, slow Liberty (ss, 1.60 V, 100 C) with a 5% derate, routed, ``flow``
+   * - Sequencer hold slack
+     - 0.26
+     -
+     -
+     - ns
+     - fast Liberty (ff, 1.95 V, -40 C) with a 5% derate, routed, ``flow``
+
+Where a row gives only a typical value it was run at tt alone, as the specification asks.
+
+.. image:: noise.png
+   :width: 100%
+
+The noise above is an estimate. ngspice has no periodic noise analysis and its devices are silent
+in a transient, so the noise bench runs .noise in each phase with the switches held as transistors,
+weights phase 2 by the CDS function and refers the result to the input through the excitation gain.
+It comes from ``signoff sim signoff/romsi.toml noise --corner tt``.
+
+Real-number model
+-----------------
+
+``model/romsi.sv`` is a real-number SystemVerilog model of the macro for chip-level simulation in
+Icarus. It contains the sequencer RTL unchanged and takes the digital pins, the supply and
+reference voltages as real values, and the sensor as real values (Csen, Gs, Cp1, Cp2). The model
+bench takes its parameters from block runs at the same corner and compares the model with the
+transistors over the Csen sweep, where they differ by at most 0.086 mV at tt and 0.181 mV at slow.
+``model/README.md`` gives its equations and parameters. Print Vout and the recovered Csen for your
+own codes with the parameters extracted at tt (``model/romsi_tt.params``) with
+
+.. code-block:: text
+
+    make model CSEN=1.5p CREF=80 CF=15
+
+What was not run
+----------------
+
+- Mismatch is run for the offset alone (20 samples at tt). The other rows are nominal at each corner.
+- Noise is an estimate from .noise, as above.
+- The drawn core is extracted with capacitance only. The other blocks are schematics with junction
+  areas and estimated wire loads.
+- The sequencer's layout from the flow is checked by the router's DRC count and by static timing
+  only. Its GDS was not run through Magic or KLayout DRC or through LVS.
+- Runs at further crossings of supply, temperature and process are recorded in ``doc/crossings.rst``.
+  The OTA gain misses its block limits at ff, 1.9 V, 70 C with high resistance and capacitance.

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""ROMSI model bench."""
+import os
+import re
+import subprocess
+import sys
+import time
+
+# keep the project tree free of bytecode, since a bench writes only into its own run folder
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
+import extract  # noqa: E402
+import sweep  # noqa: E402
+
+ROOT = decks.ROOT
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+# a failed operating point falls back to a transient one, which can leave a bias dead
+ERROR = re.compile(r"^\s*error\b|\berror:|source stepping failed|simulation interrupted|timestep too small",
+                   re.IGNORECASE)
+BLOCKS = ["cref_bank", "cf_bank", "loop", "buffer", "bias", "timing", "reset"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"]
+                for name in ("dir", "corner", "vdd", "dvdd", "header", "netlist")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set, so signoff did not start this bench") from None
+
+
+def report(text):
+    print(f"model: {text}", flush=True)
+
+
+def run_ngspice(folder, name, deck):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT.format(root=ROOT))
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(folder, f"{name}.log")
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        errors = [line.strip() for line in handle if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"ngspice run {name} failed: {detail} (see {log})")
+    report(f"{name} ran in {time.monotonic() - start:.0f} s")
+
+
+def compile_sequencer(folder):
+    target = os.path.join(folder, "romsi_sequencer.vvp")
+    command = ["iverilog", "-g2012", "-o", target, os.path.join(ROOT, "rtl", "romsi_sequencer.sv")]
+    if subprocess.run(command).returncode != 0:
+        raise BenchError("the sequencer RTL did not compile")
+    return target
+
+
+def simulate_blocks(settings, folder, sequencer):
+    vdd, dvdd = float(settings["vdd"]), float(settings["dvdd"])
+    for name in BLOCKS:
+        body = getattr(decks, name)(vdd, dvdd)
+        deck = decks.block_deck(name, body, settings["header"], settings["netlist"], sequencer)
+        run_ngspice(folder, name, deck)
+
+
+def simulate_transfer(settings, folder, sequencer):
+    deck = decks.transfer_deck(settings["header"], settings["netlist"], sequencer)
+    run_ngspice(folder, "transfer", deck)
+
+
+def main():
+    settings = environment()
+    folder = settings["dir"]
+    corner = settings["corner"]
+    report(f"corner {corner}, avdd {settings['vdd']} V, runs in {folder}")
+    sequencer = compile_sequencer(folder)
+
+    # block runs and parameters
+    blocks = os.path.join(folder, "blocks")
+    simulate_blocks(settings, blocks, sequencer)
+    parameters = os.path.join(folder, f"romsi_{corner}.params")
+    values = extract.write_parameters(blocks, parameters, f"python3 model/bench.py at {corner}")
+    for name in extract.NAMES:
+        report(f"{name} {values[name]:.6e}")
+
+    # model and transistors over the same sweep
+    model_rows = sweep.run(parameters, os.path.join(folder, "icarus"), sweep.TRANSFER_CSEN,
+                           avdd=float(settings["vdd"]))
+    report("model swept in Icarus")
+    transistors = os.path.join(folder, "transistors")
+    simulate_transfer(settings, transistors, sequencer)
+    transistor_rows = extract.read_rows(os.path.join(transistors, "transfer_samples.txt"), 3)
+
+    # compare
+    figures = extract.compare(model_rows, transistor_rows)
+    for row in figures["points"]:
+        report("Csen {:.4f} pF, model {:.5f} V, transistors {:.5f} V, difference {:+.3f} mV".format(*row))
+    print(f"error_mv = {figures['error_mv']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, extract.ExtractError, sweep.SweepError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

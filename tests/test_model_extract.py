@@ -1,0 +1,217 @@
+"""Model extraction tests."""
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import extract  # noqa: E402
+import sweep  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+BLOCKS = os.path.join(CASES, "model_blocks")
+SCRIPT = os.path.join(HERE, "..", "model", "extract.py")
+
+
+def rows(name, columns):
+    return extract.read_rows(os.path.join(BLOCKS, f"{name}.txt"), columns)
+
+
+def copy_blocks(tmp_path):
+    folder = tmp_path / "blocks"
+    shutil.copytree(BLOCKS, folder)
+    return folder
+
+
+# banks
+
+def test_cref_unit_and_parasitic_of_a_known_bank():
+    unit, parasitic = extract.cref_bank(rows("cref_bank", 3))
+    assert unit == pytest.approx(25e-15, rel=1e-6)
+    assert parasitic == pytest.approx(30e-15, rel=1e-4)
+
+
+def test_cref_bank_with_charge_of_the_wrong_sign_fails():
+    flipped = [[code, -charge, total] for code, charge, total in rows("cref_bank", 3)]
+    with pytest.raises(extract.ExtractError):
+        extract.cref_bank(flipped)
+
+
+def test_cf_unit_and_parasitic_of_a_known_bank():
+    unit, parasitic = extract.cf_bank(rows("cf_bank", 4))
+    assert unit == pytest.approx(250e-15, rel=1e-6)
+    assert parasitic == pytest.approx(40e-15, rel=1e-4)
+
+
+def test_cf_bank_with_swapped_levels_fails():
+    swapped = [[code, high, low, total] for code, low, high, total in rows("cf_bank", 4)]
+    with pytest.raises(extract.ExtractError):
+        extract.cf_bank(swapped)
+
+
+def test_cf_bank_slip_is_not_absorbed_at_code_15():
+    # bit 3 built with 7 units instead of 8
+    def units(code):
+        return 1 + sum((7 if bit == 3 else 2 ** bit) for bit in range(5) if code >> bit & 1)
+
+    slipped = [[code, 0.3 * units(code) * 250e-15, -0.3 * units(code) * 250e-15, 0.0]
+               for code in (0, 1, 2, 4, 8, 16, 15, 31)]
+    unit, _ = extract.cf_bank(slipped)
+    assert 16 * unit / (units(15) * 250e-15) - 1 > 0.03
+
+
+# loop, buffer, bias and timing
+
+def test_loop_figures_of_a_known_amplifier_in_either_order():
+    core = 0.5e-12
+    for order in (rows("loop", 6), list(reversed(rows("loop", 6)))):
+        figures = extract.loop(order, core)
+        assert figures["ota_gain"] == pytest.approx(3000, rel=1e-4)
+        assert figures["loop_time"] == pytest.approx(1e-6, rel=1e-4)
+        assert figures["ota_offset"] == pytest.approx(-50e-6, abs=1e-9)
+        assert figures["feedback_parasitic"] == pytest.approx(4e-15, rel=1e-3)
+
+
+def test_open_loop_fails():
+    stuck = [[step, 0.9, 0.9, 0.9 + step, 0.9, 0.0] for step in (-0.5, 0.0, 0.5)]
+    with pytest.raises(extract.ExtractError):
+        extract.loop(stuck, 0.5e-12)
+
+
+def test_loop_without_a_zero_step_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.loop(rows("loop", 6)[::2], 0.5e-12)
+
+
+def test_buffer_offset_gain_and_swing():
+    figures = extract.buffer(rows("buffer", 2))
+    assert figures["buffer_offset"] == pytest.approx(-0.3e-3, abs=1e-8)
+    assert figures["buffer_gain"] == pytest.approx(1.0005, abs=1e-6)
+    assert figures["swing_low"] == pytest.approx(0.05)
+    assert figures["swing_headroom"] == pytest.approx(0.2)
+
+
+def test_inverting_buffer_fails():
+    inverted = [[level, 1.8 - level] for level, _ in rows("buffer", 2)]
+    with pytest.raises(extract.ExtractError):
+        extract.buffer(inverted)
+
+
+def test_brownout_is_the_lowest_supply_that_holds_the_current_in_either_order():
+    table = rows("bias", 2)
+    assert extract.bias(table)["brownout"] == pytest.approx(1.2)
+    assert extract.bias(list(reversed(table)))["brownout"] == pytest.approx(1.2)
+
+
+def test_dead_bias_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.bias([[supply, 0.0] for supply, _ in rows("bias", 2)])
+
+
+def test_float_time_of_a_known_excitation():
+    capacitance = extract.read_note(os.path.join(BLOCKS, "timing.txt"), "n_capacitance_f")
+    figures, core = extract.timing(rows("timing", 4), capacitance)
+    assert figures["float_gap"] == pytest.approx(200e-9, rel=1e-6)
+    assert figures["excite_resistance"] == pytest.approx(1.2e3, rel=1e-6)
+    assert core == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_timing_with_one_load_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.timing(rows("timing", 4)[:1], 2.5e-12)
+
+
+# reset and the whole folder
+
+def test_reset_recovers_offset_and_charge():
+    values = extract.parameters(BLOCKS)
+    assert values["n_offset"] == pytest.approx(70e-6, rel=1e-4)
+    assert values["reset_charge"] == pytest.approx(-1e-15, rel=1e-3)
+    assert values["n_parasitic"] == pytest.approx(0.57e-12, rel=1e-4)
+
+
+def test_reset_with_valid_low_fails(tmp_path):
+    folder = copy_blocks(tmp_path)
+    text = (folder / "reset.txt").read_text().replace(" 1.8\n", " 0\n")
+    (folder / "reset.txt").write_text(text)
+    with pytest.raises(extract.ExtractError):
+        extract.parameters(str(folder))
+
+
+def test_parameter_file_holds_every_name_once(tmp_path):
+    path = tmp_path / "case.params"
+    extract.write_parameters(BLOCKS, str(path), "test")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# generated by test")
+    names = [line.split()[0] for line in lines if not line.startswith("#")]
+    assert names == extract.NAMES
+
+
+def test_missing_block_run_fails(tmp_path):
+    folder = copy_blocks(tmp_path)
+    os.remove(folder / "loop.txt")
+    with pytest.raises(extract.ExtractError):
+        extract.parameters(str(folder))
+
+
+def test_garbled_block_run_fails(tmp_path):
+    folder = copy_blocks(tmp_path)
+    shutil.copy(os.path.join(CASES, "model_garbled_loop.txt"), folder / "loop.txt")
+    with pytest.raises(extract.ExtractError):
+        extract.parameters(str(folder))
+
+
+def test_missing_capacitance_note_fails(tmp_path):
+    folder = copy_blocks(tmp_path)
+    text = "".join(line for line in open(folder / "timing.txt") if "n_capacitance_f" not in line)
+    (folder / "timing.txt").write_text(text)
+    with pytest.raises(extract.ExtractError):
+        extract.parameters(str(folder))
+
+
+def test_command_exits_nonzero_without_block_runs(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path), str(tmp_path / "out.params")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.params").exists()
+
+
+# comparison
+
+def test_compare_takes_the_largest_difference_in_either_order():
+    transistors = [[0.7e-12, 1.19, 1], [2.0e-12, 0.90, 1], [3.3e-12, 0.61, 1]]
+    model = [[0.7e-12, 1.1903, 1], [2.0e-12, 0.8988, 1], [3.3e-12, 0.6108, 1]]
+    assert extract.compare(model, transistors)["error_mv"] == pytest.approx(1.2, rel=1e-6)
+    assert extract.compare(model[::-1], transistors[::-1])["error_mv"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_compare_refuses_other_points_or_low_valid():
+    transistors = [[0.7e-12, 1.19, 1], [3.3e-12, 0.61, 1]]
+    with pytest.raises(extract.ExtractError):
+        extract.compare([[0.7e-12, 1.19, 1]], transistors)
+    with pytest.raises(extract.ExtractError):
+        extract.compare([[0.7e-12, 1.19, 1], [3.0e-12, 0.61, 1]], transistors)
+    with pytest.raises(extract.ExtractError):
+        extract.compare([[0.7e-12, 1.19, 1], [3.3e-12, 0.61, 0]], transistors)
+
+
+# the model in Icarus against the extraction's own transfer
+
+def test_model_follows_the_extracted_transfer(tmp_path):
+    parameters = tmp_path / "case.params"
+    values = extract.write_parameters(BLOCKS, str(parameters), "test")
+    points = [0.7e-12, 2.0e-12, 3.3e-12]
+    model = sweep.run(str(parameters), str(tmp_path / "icarus"), points)
+    for (csen, vout, valid), point in zip(model, points):
+        out = 0.9 + extract.transfer(values, csen=point, gs=10e-9, cp2=50e-12)
+        expected = out + values["buffer_offset"] + (values["buffer_gain"] - 1) * (out - 0.9)
+        assert valid == 1
+        assert vout == pytest.approx(expected, abs=2e-6)
+
+
+def test_model_refuses_a_garbled_parameter_file(tmp_path):
+    with pytest.raises(sweep.SweepError):
+        sweep.run(os.path.join(CASES, "model_unknown_name.params"), str(tmp_path), [2e-12])

@@ -55,9 +55,13 @@ row names one corner.
 | bias_startup | 10.7 us | slow | at most 100 | met | schematic, `startup` |
 | code_change (own row) | 0.0047 % of span | slow | at most 0.1 | met | extracted core, `code_change` |
 | span_over_noise (stretch) | 66.5 dB (estimate from .noise) | fast | at least 70 | missed, gates nothing | extracted core, `noise` |
-| model_agreement | none | | at most 2 mV | not built | |
-| logic_failures, logic_checks, logic_reset_unknowns | none | | 0, at least 10, 0 | not built | |
-| flow_violations, flow_setup_slack, flow_hold_slack | none | | 0, at least 0, at least 0 | not built | |
+| model_agreement | 0.181 mV | slow | at most 2 | met | model against extracted core, `model` (tt and slow) |
+| logic_failures | 0 failures | Icarus | at most 0 | met | model with the sequencer RTL, `logic` |
+| logic_checks | 53 checks | Icarus | at least 10 | met | model with the sequencer RTL, `logic` |
+| logic_reset_unknowns | 0 outputs | Icarus | at most 0 | met | model and sequencer RTL, `logic` |
+| flow_violations | 0 | routed | at most 0 | met | stock flow on sky130hd, `flow` |
+| flow_setup_slack | 12.49 ns at 20 ns | slow Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
+| flow_hold_slack | 0.26 ns | fast Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
 
 The core configuration ends SIGNOFF PASS: zero errors in Magic's full rules and in the kit's KLayout
 deck, an LVS match of 52 devices and 16 ports, 61682 um2 and 1748 fF of extracted wiring
@@ -78,13 +82,16 @@ Rows that are not met, and parts that are not built yet, are listed with their r
 
 The project needs these tools, which are installed on the project's machines and not fetched by it:
 ngspice 45 with XSPICE and the Icarus `ivlng` co-simulation library, Icarus Verilog 13, the SKY130A
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` simulates every bench
-at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+PDK under `$PDK_ROOT`, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (for the
+sequencer's flow on sky130hd), and `signoff`, the project's sign-off command. `signoff run` simulates
+every bench at every corner and holds each figure to the specification. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
 
 Debian's `make`, `patch`, `python3`, `python3-numpy`, `python3-pytest` and `python3-venv` are installed by
 `.ci/run`, which also installs gdstk 1.0.2 from PyPI into a virtual environment on Debian's Python
-(build/venv) for the layout script.
+(build/venv) for the layout script. `make plots` installs matplotlib 3.10.8 from PyPI into the same
+environment.
 
 ## Getting started
 
@@ -100,8 +107,17 @@ Draw the core and write build/layout/romsi_core.gds (CI does this before every r
 
     make layout
 
-`make clkgen` and `make ota-gain` run block benches at the three corners, and `make gmid` rebuilds the
-gm/ID tables in `tools/gmid/` from ngspice sweeps.
+Print Vout and the recovered Csen of the real-number model for your own codes and sensor:
+
+    make model CSEN=1.5p CREF=80 CF=15
+
+Route the sequencer in the stock flow and print its DRC count and its setup and hold slack:
+
+    make flow
+
+`make clkgen` and `make ota-gain` run block benches at the three corners, `make plots` draws the
+datasheet's plots from their own runs, and `make gmid` rebuilds the gm/ID tables in `tools/gmid/`
+from ngspice sweeps. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -131,9 +147,11 @@ the default code 2 flags edge 6.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and romsi_analog, which joins them |
 | rtl/ | romsi_sequencer.sv |
-| benches/ | ngspice decks, the testbench fixture, the sequencer co-simulation harness and `measure.py` |
+| model/ | romsi.sv, the real-number model, with its parameter extraction and the model bench |
+| flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
+| benches/ | ngspice decks, the testbench fixture, the sequencer co-simulation harness, the Icarus benches of the sequencer and `measure.py` |
 | layout/ | `romsi_core.py`, the gdstk script that draws the core, and `plot_core.py`, which renders it |
-| tools/ | the gm/ID table builder and the bank netlist writer |
+| tools/ | the gm/ID table builder, the bank netlist writer and the datasheet plot script |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | unit tests of the measurement script, and the planted faults in `faults/` |
-| doc/ | design review, crossing runs, block figures, the layout plot and design failure notes |
+| doc/ | datasheet and its plots, design review, crossing runs, block figures, the layout plot and design failure notes |

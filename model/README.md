@@ -1,0 +1,108 @@
+# ROMSI real-number model
+
+`romsi.sv` is a real-number model of the whole macro for chip-level simulation in Icarus Verilog 13.
+It contains the sequencer RTL itself, so you compile the two together with your testbench:
+
+    iverilog -g2012 -o build/chip.vvp model/romsi.sv rtl/romsi_sequencer.sv chip_tb.sv
+    vvp -n build/chip.vvp +params=model/romsi_tt.params
+
+The model evaluates the charge that the transistors move in each phase, with parameters extracted
+from block simulations at a corner. At tt and slow it agrees with the transistors to within the 2 mV
+that the specification allows over the transfer sweep.
+
+## Ports
+
+| port | type | unit | function |
+|---|---|---|---|
+| clk, rst_n, en | logic | | as on the macro, to the sequencer |
+| holdoff | logic [1:0] | | hold-off of holdoff + 2 cycles |
+| cref | logic [7:0] | | Cref code, taken at its binary weight |
+| cf | logic [4:0] | | Cf code, Cf = (code + 1) units |
+| avdd, vref, vexc | real | V | analog supply and the two references |
+| csen, gs, cp1, cp2 | real | F, S, F, F | sensor capacitance and conductance, pad capacitance of padbot and padtop |
+| vout | real | V | buffered output |
+| valid | logic | | from the sequencer, unchanged |
+
+## Operation
+
+While the sequencer holds run high, phase 1 (clk high) gives the reset level, vref plus the offsets
+of the OTA and the buffer. When clk falls, vout moves at once to the end-of-phase-2 value
+
+    Vout = Vref + (Cref x Vexc - Csen x Vexc - Qreset + Qleak + Ctotal x Noffset)
+                  / (Cf + Ctotal / A + Gs x Tloop)
+
+followed by the buffer's offset and gain. Cref and Cf are the codes times their unit capacitance,
+and Cf also holds the core's own coupling from N and g to out. Ctotal is all the capacitance on N
+(Csen, Cref, Cf, Cp1 and the parasitic capacitance), and A is the OTA gain from N to out in phase 2.
+Qleak is the charge that Gs drains from N while N floats before padtop rises and while padtop
+rises through the excitation switch, so Cp2 acts only through that rise. While the loop settles, N
+stands away from vexc by an amount that follows the output step, so Gs also acts as a capacitance
+Gs x Tloop across Cf. A difference between vexc and vref drains more charge through Gs for as long
+as phase 2 lasts, and the model follows it every microsecond.
+
+With run low and the bias on (hold-off), the model stays at the reset level. With bias_en low
+(power-down) vout is 0 V, and valid is whatever the sequencer gives. vout is clipped to the buffer's
+swing and is 0 V while avdd is below the brown-out level.
+
+## Code changes
+
+Codes are taken when phase 2 starts, so a change while clk is high or in power-down gives a
+correct sample at the new code at the end of the following phase 2. The transistors need the change
+at least 2 us before clk falls, which the model does not check. A change in phase 2 moves
+charge as the banks do. A Cref unit that joins N brings its phase-1 charge and then moves its bottom
+plate, one that leaves keeps what it has given, and a Cf unit that leaves takes its share of the
+output charge. That sample is wrong and the next one is right.
+
+## Parameters
+
+Without `+params=FILE` the model is the ideal converter of the specification. It then has units of
+25 and 250 fF, an OTA gain of 80 dB and no parasitics or offsets, clips vout to 0.45 V and to
+avdd - 0.44 V, and gives 0 V below the lowest specified supply of 1.7 V. A parameter file holds one
+`name value` line for each of the parameters below, in SI units, and the model stops with an error
+on a missing file, an unknown name or a missing parameter. `romsi_tt.params` is the set extracted at
+tt.
+
+| name | meaning | block run |
+|---|---|---|
+| cref_unit | Cref unit capacitance | Cref bank, charge into N held at vref at eleven codes, least-squares fit of charge against code |
+| cf_unit | Cf unit capacitance | Cf bank, charge into N as out goes to 0.6 and 1.2 V at eight codes, fit against code + 1 |
+| feedback_parasitic | coupling of the core from N and g to out, added to Cf | charge amplifier around an ideal 4 pF Cf, output step for a known charge step |
+| n_parasitic | capacitance on N beside the signal capacitors | ac on N of the core and of each bank |
+| ota_gain | gain from N to out in phase 2 | charge amplifier, N against out for the two charge steps |
+| ota_offset | out less vref in phase 1 | charge amplifier in phase 1 |
+| loop_time | integral of the N excursion per volt of output step | charge amplifier, N over phase 2 |
+| n_offset | N in phase 2 less N in phase 1 at zero output | macro converting zero charge |
+| reset_charge | charge left on N as Sbp and Sfb open | macro converting zero charge (no sensor, Cref code 0, Cf code 15) |
+| float_gap, excite_resistance | float time of N, float_gap + excite_resistance x (Cp2 + Csen) | clock generator and core, padtop deficit from clk1a to the sample at Cp2 of 0 and 50 pF |
+| buffer_offset, buffer_gain | buffer output against input around 0.9 V | buffer with its bias, DC sweep |
+| swing_low, swing_headroom | lowest output, and headroom below avdd | buffer DC sweep |
+| brownout | lowest avdd that holds the OTA bias within 10% | bias DC sweep of avdd |
+
+The bias, buffer and core runs use the same netlists as the transistor benches, including the
+extracted romsi_core. The model takes each code at its binary weight times the fitted unit, as an
+integrator would, so a bank with a wrong unit count shows up as a model error instead of being
+absorbed.
+
+## The model bench
+
+signoff runs `model/bench.py` at tt and at slow, the corners of row model_agreement. The bench runs
+the block decks of `decks.py`, writes the parameters with `extract.py`, sweeps the model in Icarus with
+`romsi_sweep_tb.sv` over the eight Csen values of the transfer bench, runs the transfer deck on the
+transistors itself, and prints model.error_mv, the largest difference of the eight. A corner takes
+about four minutes.
+
+| corner | model.error_mv | limit | run |
+|---|---|---|---|
+| tt | 0.086 mV at Csen 0.7 pF | 2 mV | `signoff sim signoff/romsi.toml model --corner tt --out build/model/tt` |
+| slow | 0.181 mV at Csen 0.7 pF | 2 mV | `signoff sim signoff/romsi.toml model --corner slow --out build/model/slow` |
+
+You can write `romsi_tt.params` again from the block runs of a tt run:
+
+    python3 model/extract.py build/model/tt/spec/model/tt/blocks model/romsi_tt.params
+
+## Quick figures
+
+`make model` prints Vout and the Csen that a user recovers from it with the nominal Cref and Cf,
+from the model with `romsi_tt.params`. It needs only Icarus and Python:
+
+    make model CSEN="0.7p 1.5p 3.3p" CREF=80 CF=15
