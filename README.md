@@ -30,7 +30,7 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 ## Results
 
 Figures from one `.ci/run` of this tree on a clean clone with an empty HOME, which ran
-`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 525 s. Every bench that
+`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 916 s. Every bench that
 holds the core simulates the extraction of the drawn romsi_core (capacitance only), with the other
 blocks from their schematics, with junction areas and estimated wire loads. `buffer_loop` and
 `startup` hold no core and are schematic alone. The worst figure is taken over tt (1.8 V, 27 C),
@@ -65,9 +65,11 @@ row names one corner.
 
 The core configuration ends SIGNOFF PASS: zero errors in Magic's full rules and in the kit's KLayout
 deck, an LVS match of 52 devices and 16 ports, 61682 um2 and 1748 fF of extracted wiring
-capacitance. Its planted layout fault is caught by LVS, and the buffer fault of the models
-configuration by `buffer_stability` at every corner. The models configuration ends SIGNOFF OPEN,
-with only the rows of parts not built yet failing.
+capacitance. Its planted layout fault is caught by LVS. The models configuration also ends SIGNOFF
+PASS, with its three planted faults caught: the buffer's bypassed nulling resistor by
+`buffer_stability` (34.8 deg at fast), a Cf bank generator slip by `model_agreement` (84.8 mV at
+slow) and a hold-off count one edge short by `logic_failures` (9 failures). The stretch row
+`span_over_noise` is missed and gates nothing.
 
 At tt the eight-point sweep gives Vout from 0.610 to 1.192 V with an INL of 0.0096% of span. The
 spans at slow (0.714 to 1.227 V) and fast (0.489 to 1.154 V) follow the MIM model's corners, as
