@@ -15,31 +15,36 @@ class MeasureError(Exception):
     pass
 
 
+def parse_rows(lines, path, columns, first=1):
+    """Rows of numbers from text lines, skipping blanks and comments."""
+    rows = []
+    for number, line in enumerate(lines, first):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} numbers, got {text!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {text!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {text!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no samples")
+    return rows
+
+
 def read_rows(path, columns):
     folder = os.environ.get("SIGNOFF_DIR")
     if folder and not os.path.isabs(path):
         path = os.path.join(folder, path)
     if not os.path.exists(path):
         raise MeasureError(f"no samples file {path}")
-    rows = []
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            if len(fields) != columns:
-                raise MeasureError(f"{path}:{number}: expected {columns} numbers, got {text!r}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in {text!r}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: not finite: {text!r}")
-            rows.append(values)
-    if not rows:
-        raise MeasureError(f"{path}: no samples")
-    return rows
+        return parse_rows(handle, path, columns)
 
 
 def fit_line(xs, ys):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots and tables"""
 import argparse
-import math
 import os
 import sys
 
@@ -39,24 +38,10 @@ def shown(path):
 # readers
 
 def parse_numbers(lines, path, columns, first=1):
-    rows = []
-    for number, line in enumerate(lines, first):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
-        if len(fields) != columns:
-            raise PlotError(f"{shown(path)}:{number}: expected {columns} numbers, got {text!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{shown(path)}:{number}: not a number in {text!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{shown(path)}:{number}: not finite: {text!r}")
-        rows.append(values)
-    if not rows:
-        raise PlotError(f"{shown(path)}: no data")
-    return numpy.array(rows)
+    try:
+        return numpy.array(measure.parse_rows(lines, shown(path), columns, first))
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_lines(path):
