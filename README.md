@@ -30,7 +30,7 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 ## Results
 
 Figures from one `.ci/run` of this tree on a clean clone with an empty HOME, which ran
-`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 916 s. Every bench that
+`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 919 s. Every bench that
 holds the core simulates the extraction of the drawn romsi_core (capacitance only), with the other
 blocks from their schematics, with junction areas and estimated wire loads. `buffer_loop` and
 `startup` hold no core and are schematic alone. The worst figure is taken over tt (1.8 V, 27 C),
