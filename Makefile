@@ -6,12 +6,34 @@ LAYOUT = build/layout/romsi_core.gds
 CONFIGURATIONS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLKGEN_RUNS = build/clkgen
 
-PYTHON ?= python3
+# Python environment
+# Every Python step runs in build/venv, made on Debian's python3 with its system packages (numpy,
+# pytest) and the pinned registry packages. build/venv/bin leads PATH, so the python3 that signoff
+# starts for a bench or a fault build is the same interpreter.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
+GDSTK = gdstk==1.0.2
+MATPLOTLIB = matplotlib==3.10.8
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 SWEEP_SAMPLES = build/signoff/romsi.sim.transfer/spec/transfer/tt/transfer_samples.txt
 
-.PHONY: all banks layout layout-plot gmid test check sweep model clkgen ota-gain flow clean
+.PHONY: all venv banks layout layout-plot gmid test check sweep model clkgen ota-gain flow clean
 
-all: $(SEQUENCER) banks layout
+all: venv $(SEQUENCER) banks layout
+
+# make the Python environment with the pinned gdstk
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	/usr/bin/python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(GDSTK)
+	touch $@
+
+# add matplotlib for the datasheet plots
+$(VENV)/plotting: $(VENV)/installed
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(MATPLOTLIB)
+	touch $@
 
 # write the bank netlists, one MIM instance a unit
 banks:
@@ -20,7 +42,7 @@ banks:
 # draw the core
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/romsi_core.py
+$(LAYOUT): layout/romsi_core.py $(VENV)/installed
 	$(PYTHON) layout/romsi_core.py
 
 # render the drawn core for the documents
@@ -28,7 +50,7 @@ layout-plot: $(LAYOUT)
 	$${PYTHON_EXE:-python3} layout/plot_core.py
 
 # rebuild the gm/ID tables from ngspice sweeps (about two minutes)
-gmid:
+gmid: venv
 	$(PYTHON) tools/gmid.py
 
 # unit tests of the measurement scripts
@@ -54,7 +76,7 @@ sweep: all
 
 # print Vout and the recovered Csen from the real-number model at tt, for example
 # make model CSEN="0.7p 1.5p" CREF=80 CF=15
-model:
+model: venv
 	$(PYTHON) model/sweep.py --params model/romsi_tt.params $(if $(CREF),--cref $(CREF)) \
 	  $(if $(CF),--cf $(CF)) $(CSEN)
 
@@ -66,7 +88,7 @@ ota-gain: all
 	! grep -q '| \(missed\|not measured\)' $(foreach corner,$(CORNERS),build/ota_gain/$(corner)/spec/table.md)
 
 # route the sequencer in the stock flow and time the slow and fast corners (about a minute)
-flow:
+flow: venv
 	$(PYTHON) flow/bench.py build/flow
 
 # compile the sequencer for d_cosim
@@ -77,7 +99,7 @@ $(SEQUENCER): rtl/romsi_sequencer.sv
 # run the clock generator bench at each corner
 # signoff sim exits 1 on a missed row, which ends the loop before the table is written. The status
 # check after the table still fails the target on a row missed or not measured in a run that exited 0.
-clkgen:
+clkgen: venv
 	for corner in $(CORNERS); do \
 	  echo "clkgen at $$corner"; \
 	  signoff sim benches/blocks.toml clkgen --corner $$corner --out $(CLKGEN_RUNS)/$$corner || exit 1; \
@@ -90,12 +112,9 @@ clkgen:
 # signoff sim also judges the typical-only function_typical row at slow and fast and exits 1 there,
 # so the transfer status is not used. The plot script fails on a missing or garbled samples file.
 PLOT_RUNS = build/plots
-MATPLOTLIB = matplotlib==3.10.8
 
 .PHONY: plots
-plots: all
-	/usr/bin/python3 -m venv --system-site-packages build/venv
-	build/venv/bin/python3 -m pip install -q --disable-pip-version-check $(MATPLOTLIB)
+plots: all $(VENV)/plotting
 	for corner in $(CORNERS); do \
 	  echo "transfer at $$corner"; \
 	  signoff sim signoff/romsi.toml transfer --corner $$corner --out $(PLOT_RUNS)/transfer/$$corner \
@@ -103,7 +122,7 @@ plots: all
 	done
 	signoff sim signoff/romsi.toml noise --corner tt --out $(PLOT_RUNS)/noise/tt
 	signoff sim benches/datasheet.toml curve_wakeup --corner tt --out $(PLOT_RUNS)/wakeup/tt
-	build/venv/bin/python3 tools/datasheet_plots.py plots $(PLOT_RUNS)
+	$(PYTHON) tools/datasheet_plots.py plots $(PLOT_RUNS)
 
 clean:
 	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model

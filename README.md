@@ -91,13 +91,16 @@ every bench at every corner and holds each figure to the specification. Only a l
 list.
 
 Debian's `make`, `patch`, `python3`, `python3-numpy`, `python3-pytest` and `python3-venv` are installed by
-`.ci/run`, which also installs gdstk 1.0.2 from PyPI into a virtual environment on Debian's Python
-(build/venv) for the layout script. `make plots` installs matplotlib 3.10.8 from PyPI into the same
-environment.
+`.ci/run`. The Makefile owns the Python environment. Its first Python step makes build/venv on
+Debian's python3, with the system's numpy and pytest, and installs gdstk 1.0.2 from PyPI into it.
+Every Python step of the Makefile runs in that environment, which leads PATH, so the benches that
+signoff starts from `make` use it too. `make plots` adds matplotlib 3.10.8 to it.
 
 ## Getting started
 
-Convert the eight-point Csen sweep at tt and print Vout with the recovered Csen:
+Convert the eight-point Csen sweep at tt and print Vout with the recovered Csen. This works in a
+fresh clone with nothing run before it, because it builds the Python environment, the banks, the
+sequencer and the core layout first:
 
     make sweep
 
