@@ -24,8 +24,37 @@ XCnbias nbias avss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMpcascode_replica pcascode pcascode pstack avdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 62 nA/um, the current density of the pfet cascodes
 XMpcascode_drop pstack pcascode avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.19 to 0.23 V across the folding sources over the corners
 XMncascode_replica ncascode ncascode nstack avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 125 nA/um, the current density of the nfet cascodes
-XMncascode_drop_upper nstack ncascode nstack_lower avss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series put 0.26 to 0.27 V under the cascodes; L=20 found no operating point at ss
-XMncascode_drop_lower nstack_lower ncascode avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMncascode_drop_upper
+XMncascode_drop nstack ncascode nstack_lower avss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.17 to 0.19 V over the corners; L=20 found no operating point at ss
+
+* cascode drop resistors
+* The nfet cascode gate must follow the sink degeneration over the res corners, or the sinks lose
+* their drain voltage at high res. 24 segments of the degeneration's own size carry the stack's
+* 125 nA and drop 0.10 to 0.16 V, about 0.86 of the degeneration drop at every corner.
+* Fewer segments leave the sinks short at high res, more squeeze the cascodes at out = 0.45 V.
+XRncascode_drop_1 nstack_lower nstack_1 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ the degeneration's segment, so the two track
+XRncascode_drop_2 nstack_1 nstack_2 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_3 nstack_2 nstack_3 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_4 nstack_3 nstack_4 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_5 nstack_4 nstack_5 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_6 nstack_5 nstack_6 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_7 nstack_6 nstack_7 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_8 nstack_7 nstack_8 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_9 nstack_8 nstack_9 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_10 nstack_9 nstack_10 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_11 nstack_10 nstack_11 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_12 nstack_11 nstack_12 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_13 nstack_12 nstack_13 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_14 nstack_13 nstack_14 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_15 nstack_14 nstack_15 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_16 nstack_15 nstack_16 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_17 nstack_16 nstack_17 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_18 nstack_17 nstack_18 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_19 nstack_18 nstack_19 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_20 nstack_19 nstack_20 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_21 nstack_20 nstack_21 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_22 nstack_21 nstack_22 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_23 nstack_22 nstack_23 avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
+XRncascode_drop_24 nstack_23 avss avss sky130_fd_pr__res_high_po w=0.35 l=41 $ as XRncascode_drop_1
 
 * input pair and tail
 XMtail tail nbias avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten tail units, 1.25 uA

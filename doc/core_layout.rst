@@ -35,9 +35,11 @@ clocks at the top and every other port at the bottom, and each carries its label
        diode and the two feeds at the ends of the same diffusion
    * - pfet cascodes, nfet cascodes and sinks
      - each pair as four islands in the order ABBA, beside their replica and drop devices
-   * - sink degeneration
-     - ten res_high_po strips at a 2 um pitch, a dummy on avss at each end and the two sides
-       interleaved as P M M P P M M P, in a substrate ring
+   * - sink degeneration and cascode drop
+     - 34 res_high_po strips of one size at a 2 um pitch in one substrate ring, with a dummy on avss
+       at each end. The eight degeneration strips sit in the middle, the two sides interleaved as
+       P M M P P M M P, and the 24 strips of the nfet cascode drop chain lie in two halves of 12 on
+       either side of them
    * - switches
      - one pfet row and one nfet row (lvt where the circuit asks for it), with the g track between
        the supply and vref and the n track between vref and vexc, so that fb lies two tracks away
@@ -49,11 +51,17 @@ crosses their met2 at a right angle. The folding pair has no dummies of its own,
 devices at the ends of its diffusion take that place. The cascode, sink and mirror pairs are
 separate islands 2.5 um apart, not one diffusion.
 
+The drop chain must track the degeneration over the res corners, so its strips have the degeneration's
+width and length and share its row. Neighbouring chain strips are joined head to head on met1, and
+only the link between the two halves (nstack_12) and the chain's top end (nstack_lower) use met2
+tracks.
+
 Checks and extraction
 ---------------------
 
-The figures below come from ``signoff run signoff/romsi_core.toml`` in CI on this tree. Magic's full
-rules and the kit's KLayout deck report no error, and netgen matches 52 devices and 16 ports.
+The figures below come from ``signoff run signoff/romsi_core.toml --only drc,lvs,pex`` on this tree.
+Magic's full rules and the kit's KLayout deck report no error, and the LVS match covers 75 devices
+and 17 ports.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +69,9 @@ rules and the kit's KLayout deck report no error, and netgen matches 52 devices 
    * - Figure
      - Value
    * - area (romsi_core.area_um2)
-     - 61682 um2
+     - 62457 um2
    * - wiring capacitance (romsi_core.wiring_fF)
-     - 1748 fF
+     - 1808 fF
 
 Most of the wiring capacitance is the MIM fringe that the kit's model leaves out: about 370 fF from
 g to N beside the 4 x 1 pF of Ccds and 310 fF on out beside the output load. Between the nets that

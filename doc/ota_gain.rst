@@ -3,8 +3,14 @@ OTA gain
 
 The OTA must hold its DC gain over the output range that the banks' spread gives at the extreme
 corners. ``make ota-gain`` runs ``benches/ota_gain.sp`` at tt, slow and fast through
-``benches/blocks.toml``, with the OTA in unity gain at DC, fed by 250 nA through an nfet mirror. The
-figures below are of the schematic and come from that command.
+``benches/blocks.toml``, with the OTA in unity gain at DC, fed by 250 nA through an nfet mirror.
+The same deck runs at the crossings of the specification's ranges through
+``benches/crossings_blocks.toml``. The figures below are of the schematic, from::
+
+    signoff sim benches/blocks.toml ota_gain --corner CORNER --out build/ota_gain/CORNER
+    signoff sim benches/crossings_blocks.toml ota_gain --corner CORNER --out build/crossings/ota_gain_CORNER
+
+with CORNER one of tt, slow and fast in the first and one of the three crossings in the second.
 
 .. list-table::
    :header-rows: 1
@@ -14,17 +20,27 @@ figures below are of the schematic and come from that command.
      - tt
      - slow
      - fast
+     - slow_lowcap
+     - fast_highcap
+     - fast_lowsupply
    * - a0_mid_db, output at 0.9 V
      - 80 dB or more
-     - 81.8
+     - 84.4
+     - 84.6
+     - 83.4
+     - 84.1
+     - 83.8
      - 82.2
-     - 81.6
    * - a0_min_db, output from 0.45 to 1.26 V
      - 70 dB or more
-     - 78.3
-     - 78.8
-     - 76.8
+     - 80.4
+     - 80.1
+     - 77.8
+     - 79.8
+     - 73.6
+     - 76.9
 
-At the crossings of the specification's ranges the same bench misses both limits at ff, 1.9 V and
-70 C with high res and cap (75.5 and 68.6 dB). Those runs and the cause are in ``doc/crossings.rst``
-and ``doc/failures/ota-gain-high-res.rst``, and the miss stands on the pending list.
+The lowest gain over the range is always at out = 0.45 V. At fast_highcap it is set by the nfet
+cascode, which the tracking drop chain of the cascode gate leaves with about 0.11 V there. Before
+that chain, the same crossing gave 75.5 and 68.6 dB, as described in
+``doc/failures/ota-gain-high-res.rst``.

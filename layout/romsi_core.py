@@ -90,19 +90,24 @@ def transistor(x, y, width, length, gates, strips, nfet, pins):
 
 
 def resistor(x, y, length, ends, pins):
-    """A res_high_po of w=0.35 whose body runs up from y, with its heads above and below."""
+    """A res_high_po of w=0.35 whose body runs up from y, with its heads above and below.
+
+    Returns the height range of each head by side (-1 below, 1 above).
+    """
     slot = 2.0
     body = (y, y + length)
     box(POLY, x - 0.175, y - 0.08 - slot - 0.08, x + 0.175, y + length + 0.08 + slot + 0.08)
     box(POLYRES, x - 0.175, y, x + 0.175, y + length)
-    for (low, high), net, side in (((body[0] - 0.08 - slot, body[0] - 0.08), ends[1], -1),
-                                   ((body[1] + 0.08, body[1] + 0.08 + slot), ends[0], 1)):
+    heads = {-1: (body[0] - 0.08 - slot, body[0] - 0.08), 1: (body[1] + 0.08, body[1] + 0.08 + slot)}
+    for side, net in ((-1, ends[1]), (1, ends[0])):
+        low, high = heads[side]
         box(LICON, x - 0.095, low, x + 0.095, high)
         box(LI, x - 0.175, low, x + 0.175, high)
         mcons = spread(low, high, 0.17, 0.5)
         for centre in mcons:
             square(MCON, x, centre, 0.17)
         pins.append((net, x, mcons[-1] + 0.145 if side < 0 else mcons[0] - 0.145, side))
+    return heads
 
 
 def ring(x0, y0, x1, y1, nfet, supply, pins):
@@ -191,17 +196,31 @@ def connect(pins, levels, levels_below, supply):
         tracks.append((net, level, low - 0.3, high + 0.3, width))
 
 
-def resistor_row(x, upper, segments):
-    """Resistor strips at a 2 um pitch in a substrate ring, heads tied to tracks above and below."""
+def resistor_row(x, upper, segments, bridges=()):
+    """Resistor strips at a 2 um pitch in a substrate ring, heads tied to tracks above and below.
+
+    A net in bridges joins the heads of two neighbouring strips on met1 and gets no track.
+    """
     length = 41
-    above = ["avss"] + [net for net in dict.fromkeys(s[0] for s in segments) if net != "avss"]
-    below = list(dict.fromkeys(s[1] for s in segments))
+    tracked = [net for net in dict.fromkeys(s[0] for s in segments) if net not in bridges]
+    above = ["avss"] + [net for net in tracked if net != "avss"]
+    below = [net for net in dict.fromkeys(s[1] for s in segments) if net not in bridges]
     ring_top = upper - 1.5 - (len(above) - 1) * TRACK_PITCH - 1.5
     y = ring_top - 1.5 - 2.16 - length
     pins = []
     for index, ends in enumerate(segments):
-        resistor(x + index * 2.0, y, length, ends, pins)
+        heads = resistor(x + index * 2.0, y, length, ends, pins)
     right = x + (len(segments) - 1) * 2.0
+
+    # bridge chain turns
+    for net in bridges:
+        ends = [(centre, side) for name, centre, _, side in pins if name == net]
+        assert len(ends) == 2 and ends[0][1] == ends[1][1] and abs(ends[0][0] - ends[1][0]) < 2.01, \
+            f"{net} does not join two neighbouring heads"
+        low, high = heads[ends[0][1]]
+        box(MET1, min(ends)[0] - 0.15, low, max(ends)[0] + 0.15, high)
+    pins = [pin for pin in pins if pin[0] not in bridges]
+
     for layer in (RPM, PSDM, NPC):
         box(layer, x - 0.8, y - 2.5, right + 0.8, y + length + 2.5)
     ring_bottom = y - 2.16 - 1.5
@@ -298,7 +317,7 @@ def main():
     # place pfet switches
     switches = [(1, 0.15, ["clk1a_b"], ["n", "vref"]),
                 (2, 0.15, ["clk1_b"], ["g", "fb"]),
-                (1, 0.15, ["clk2_b"], ["padtop", "vexc"])]
+                (1, 0.15, ["excite_b"], ["padtop", "vexc"])]
     # Keep the g track between the supply and vref, because coupling from fb (out) to g adds to Cf
     # multiplied by the noise gain: 4.3 fF beside fb cost 0.4% of gain.
     bottom = row(0.0, bottom - 3.0, switches, nfet=False,
@@ -307,8 +326,8 @@ def main():
     # place nfet switches
     switches = [(1, 0.15, ["clk1a"], ["n", "vref"]),
                 (2, 0.15, ["clk1"], ["g", "fb"]),
-                (7, 0.15, ["clk2"], ["padtop", "vexc"]),
-                (1, 0.15, ["clk1"], ["padtop", "avss"])]
+                (7, 0.15, ["excite"], ["padtop", "vexc"]),
+                (1, 0.15, ["ground"], ["padtop", "avss"])]
     bottom = row(0.0, bottom - 3.0, switches, nfet=True, lvt=(0, 1, 2),
                  order=["avss", "g", "vref", "n", "vexc", "padtop", "fb"])
 
@@ -335,7 +354,7 @@ def main():
         drain, source = ("sink_plus", "degenerate_plus") if device == "A" else ("sink_minus", "degenerate_minus")
         pair.append((3.5, 2, ["mirror"], [drain, source]))
     stack = [(1, 1, ["ncascode"], ["ncascode", "nstack"]),
-             (0.42, 18, ["ncascode", "ncascode"], ["nstack", "nstack_lower", "avss"])]
+             (0.42, 18, ["ncascode"], ["nstack", "nstack_lower"])]
     bottom = row(0.0, bottom - 3.0, pair + stack, nfet=True)
 
     # place nfet power-down clamps
@@ -344,20 +363,28 @@ def main():
               (0.42, 0.15, ["en"], ["disable", "avss"])]
     bottom = row(0.0, bottom - 3.0, clamps, nfet=True)
 
-    # place sink degeneration
-    segments = [("avss", "avss"),
-                ("degenerate_plus", "degenerate_plus_1"), ("degenerate_minus", "degenerate_minus_1"),
-                ("degenerate_minus_2", "degenerate_minus_1"), ("degenerate_plus_2", "degenerate_plus_1"),
-                ("degenerate_plus_2", "degenerate_plus_3"), ("degenerate_minus_2", "degenerate_minus_3"),
-                ("avss", "degenerate_minus_3"), ("avss", "degenerate_plus_3"),
-                ("avss", "avss")]
-    bottom = resistor_row(2.0, bottom - 3.0, segments)
+    # list sink degeneration
+    degeneration = [("degenerate_plus", "degenerate_plus_1"), ("degenerate_minus", "degenerate_minus_1"),
+                    ("degenerate_minus_2", "degenerate_minus_1"), ("degenerate_plus_2", "degenerate_plus_1"),
+                    ("degenerate_plus_2", "degenerate_plus_3"), ("degenerate_minus_2", "degenerate_minus_3"),
+                    ("avss", "degenerate_minus_3"), ("avss", "degenerate_plus_3")]
+
+    # place degeneration and cascode drop chain
+    # Split the chain into halves on both sides of the degeneration, so that the degeneration keeps
+    # the same neighbours at both ends and the chain lies on its centroid.
+    nodes = ["nstack_lower"] + [f"nstack_{k}" for k in range(1, 24)] + ["avss"]
+    chain = [(nodes[k], nodes[k - 1]) if k % 2 == 0 else (nodes[k - 1], nodes[k]) for k in range(1, 25)]
+    bridges = [net for net in nodes[1:-1] if net != "nstack_12"]
+    dummy = ("avss", "avss")
+    segments = [dummy] + chain[:12] + degeneration + chain[12:] + [dummy]
+    bottom = resistor_row(2.0, bottom - 3.0, segments, bridges)
 
     # Give each net one met3 column. g and n sit beside the capacitors and the clocks farthest from
     # them, so a clock meets g or n only where its met3 crosses their met2 at a right angle.
     order = ["g", "n", "avss", "out", "nbias", "avdd", "vref", "fold_plus", "fold_minus", "tail",
              "mirror", "pcascode", "ncascode", "ib", "en", "disable", "degenerate_plus", "degenerate_minus",
-             "fb", "padtop", "vexc", "clk1a", "clk1a_b", "clk1", "clk1_b", "clk2", "clk2_b"]
+             "nstack_lower", "fb", "padtop", "vexc", "clk1a", "clk1a_b", "clk1", "clk1_b", "excite",
+             "excite_b", "ground"]
     columns = {net: -3.0 - (len(order) - k) * COLUMN_PITCH for k, net in enumerate(order)}
     lower_edge, upper_edge = min(bottom, load_bottom - 6.0) - 2.0, 1.0
 
@@ -382,7 +409,7 @@ def main():
 
     # route OTA inner nets
     for net in ("fold_plus", "fold_minus", "tail", "mirror", "pcascode", "ncascode", "disable",
-                "degenerate_plus", "degenerate_minus"):
+                "degenerate_plus", "degenerate_minus", "nstack_lower"):
         bus(net, columns[net])
 
     # route bias and enable
@@ -394,7 +421,7 @@ def main():
         bus(net, columns[net], edge=lower_edge)
 
     # route clocks to the top edge
-    for net in ("clk1a", "clk1a_b", "clk1", "clk1_b", "clk2", "clk2_b"):
+    for net in ("clk1a", "clk1a_b", "clk1", "clk1_b", "excite", "excite_b", "ground"):
         bus(net, columns[net], edge=upper_edge)
 
     # write the library
