@@ -10,12 +10,14 @@ module romsi_logic_tb;
 
     // A code of Cref moves Vout by 5.6 mV at Cf code 15, the model's offsets and gain terms by a few
     // mV at tt. 10 mV holds the model's own terms and still tells every code change of these tests
-    // apart, the smallest of which moves Vout by 80 mV.
+    // apart, the smallest of which moves Vout by 80 mV. The mode tests differ by 0.3 V or more.
     localparam real TOLERANCE = 0.010;
+    localparam real CRES = 3e-12;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       en = 1'b0;
+    logic       mode = 1'b0;
     logic [1:0] holdoff = 2'd2;
     logic [7:0] cref = 8'd80;
     logic [4:0] cf = 5'd15;
@@ -26,17 +28,21 @@ module romsi_logic_tb;
     real        gs = 10e-9;
     real        cp1 = 10e-12;
     real        cp2 = 50e-12;
+    real        vres = 0.9;
     real        vout;
     logic       valid;
+
+    // the mode that the bench expects the converter to hold since the last wake
+    bit resistive = 1'b0;
 
     integer checks = 0;
     integer failures = 0;
     integer edges = 0;
 
     romsi dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .holdoff(holdoff), .cref(cref), .cf(cf),
+        .clk(clk), .rst_n(rst_n), .en(en), .mode(mode), .holdoff(holdoff), .cref(cref), .cf(cf),
         .avdd(avdd), .vref(vref), .vexc(vexc), .csen(csen), .gs(gs), .cp1(cp1), .cp2(cp2),
-        .vout(vout), .valid(valid)
+        .vres(vres), .vout(vout), .valid(valid)
     );
 
     // 15 kHz clock, high in phase 1
@@ -51,6 +57,21 @@ module romsi_logic_tb;
 
     function automatic real ideal(input integer cref_code, input integer cf_code, input real sensor);
         ideal = vref + (cref_code * 25e-15 - sensor) * vexc / ((cf_code + 1) * 250e-15);
+    endfunction
+
+    function automatic real ideal_resistive(input integer cref_code, input integer cf_code,
+                                            input real level);
+        ideal_resistive = vref + (cref_code * 25e-15 * vexc - CRES * (vref - level))
+                          / ((cf_code + 1) * 250e-15);
+    endfunction
+
+    // the ideal sample in the mode that the bench expects
+    function automatic real target();
+        target = resistive ? ideal_resistive(cref, cf, vres) : ideal(cref, cf, csen);
+    endfunction
+
+    function automatic bit near(input real value, input real expected);
+        near = value > expected - TOLERANCE && value < expected + TOLERANCE;
     endfunction
 
     task automatic check(input bit condition, input string what);
@@ -89,21 +110,37 @@ module romsi_logic_tb;
         edges = 0;
     endtask
 
-    // check the flag edge by edge up to the first valid sample
+    // check the flag edge by edge up to the first valid sample, and the held mode from the wake edge
     task automatic follow_holdoff(input integer code, input string label);
         real value;
-        bit early;
+        bit early, strayed;
         early = 1'b0;
+        strayed = 1'b0;
         repeat (code + 3) begin
             after_rise;
             if (valid !== 1'b0) early = 1'b1;
+            if (dut.mode_held !== resistive) strayed = 1'b1;
         end
         check(!early, {label, ": valid low up to edge code + 3"});
+        check(!strayed, {label, ": mode_held takes mode at the wake edge and holds it"});
         sample_next(value);
         after_rise;
         check(edges == code + 4 && valid === 1'b1, {label, ": valid flags edge code + 4"});
-        check(value > ideal(cref, cf, csen) - TOLERANCE && value < ideal(cref, cf, csen) + TOLERANCE,
-              {label, ": first flagged sample at its code"});
+        check(near(value, target()), {label, ": first flagged sample at its code and mode"});
+    endtask
+
+    // check that the next sample follows the inputs in the expected mode
+    task automatic next_sample(input string label);
+        real value;
+        sample_next(value);
+        after_rise;
+        check(valid === 1'b1 && near(value, target()), {label, ": the next sample follows"});
+    endtask
+
+    // step to 2 us before clk falls, where inputs may change
+    task automatic late_phase1;
+        after_rise;
+        #(HALF - 2000.0);
     endtask
 
     // check that valid stays high for a number of edges
@@ -252,6 +289,73 @@ module romsi_logic_tb;
         stays_down(2, "code change in power-down");
         wake;
         follow_holdoff(2, "code change in power-down");
+        drop_en(1'b1, "end of capacitive bursts");
+
+        // mode raised in power-down reaches mode_held at the wake edge alone
+        $display("logic: resistive mode raised in power-down");
+        cref = 8'd0;
+        cf = 5'd15;
+        vres = 0.5;
+        mode = 1'b1;
+        stays_down(2, "resistive wake-up");
+        check(dut.mode_held === 1'b0, "resistive wake-up: mode_held stays low in power-down");
+        resistive = 1'b1;
+        wake;
+        follow_holdoff(2, "resistive wake-up");
+
+        // Vout follows vres, and the electrode on the pads moves no charge
+        $display("logic: resistive transfer");
+        late_phase1;
+        vres = 1.3;
+        next_sample("vres from 0.5 to 1.3 V");
+        late_phase1;
+        vres = 0.9;
+        next_sample("vres from 1.3 to 0.9 V");
+        late_phase1;
+        csen = 0.7e-12;
+        next_sample("electrode from 2.8 to 0.7 pF in the resistive mode");
+
+        // mode dropped while converting waits for the next wake-up
+        $display("logic: mode dropped while converting");
+        late_phase1;
+        mode = 1'b0;
+        vres = 1.3;
+        next_sample("mode dropped while converting");
+        check(dut.mode_held === 1'b1, "mode dropped while converting: mode_held holds");
+        stays_valid(2, "mode dropped while converting");
+
+        // power-down clears mode_held even with mode high
+        $display("logic: power-down with mode high");
+        mode = 1'b1;
+        drop_en(1'b0, "power-down with mode high");
+        check(dut.mode_held === 1'b0, "power-down with mode high: mode_held cleared");
+        mode = 1'b0;
+        resistive = 1'b0;
+        wake;
+        follow_holdoff(2, "capacitive wake-up after the resistive mode");
+
+        // mode raised while converting waits for the next wake-up
+        $display("logic: mode raised while converting");
+        late_phase1;
+        mode = 1'b1;
+        next_sample("mode raised while converting");
+        check(dut.mode_held === 1'b0, "mode raised while converting: mode_held stays low");
+        drop_en(1'b1, "mode raised while converting");
+        resistive = 1'b1;
+        wake;
+        follow_holdoff(2, "resistive wake-up after a raise while converting");
+
+        // mode dropped just after the wake edge is not taken
+        $display("logic: mode dropped after the wake edge");
+        drop_en(1'b0, "mode dropped after the wake edge");
+        wake;
+        after_rise;
+        check(dut.mode_held === 1'b1, "mode dropped after the wake edge: mode taken at edge 1");
+        mode = 1'b0;
+        repeat (4) after_rise;
+        next_sample("mode dropped after the wake edge");
+        check(edges == 6 && dut.mode_held === 1'b1,
+              "mode dropped after the wake edge: held to edge 6");
         drop_en(1'b1, "end of bursts");
 
         $display("failures = %0d", failures);

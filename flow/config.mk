@@ -37,6 +37,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQUENCER_FLOW)/post_cts.tcl
 
+# Build the tree without dummy loads. Once mode_held was added, CTS balanced a leaf with a
+# dummy buffer whose output has no net, so no corner could annotate it with parasitics. These are
+# the flow's own CTS arguments plus that option.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
 # run limits
 export NUM_CORES = 2
 export OR_SEED = 1

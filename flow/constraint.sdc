@@ -21,7 +21,7 @@ set_load [get_property $receiver capacitance] [all_outputs]
 
 # Leave 20% of the period to the logic outside, on inputs and outputs alike. A synchronous
 # input may change right at the clock edge, the worst case for hold.
-set synchronous [get_ports {en holdoff[*]}]
+set synchronous [get_ports {en mode holdoff[*]}]
 set_input_delay -clock clk -max [expr {0.2 * $period}] $synchronous
 set_input_delay -clock clk -min 0.0 $synchronous
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]

@@ -24,7 +24,16 @@ setcs sourcepath = ( $sourcepath '{root}' )
 # a failed operating point falls back to a transient one, which can leave a bias dead
 ERROR = re.compile(r"^\s*error\b|\berror:|source stepping failed|simulation interrupted|timestep too small",
                    re.IGNORECASE)
-BLOCKS = ["cref_bank", "cf_bank", "loop", "buffer", "bias", "timing", "reset"]
+BLOCKS = ["cref_bank", "cf_bank", "cres", "loop", "buffer", "bias", "timing", "reset"]
+
+# settings of the resistive deck
+# The model's vres is the pin voltage, Iref through Rsen in parallel with the 1 GOhm output
+# resistance of the bench reference, which lowers it by 0.17 mV at 130 kOhm.
+IREF = 10e-6
+SOURCE_RESISTANCE = 1e9
+RESISTIVE_CREF = 0
+RESISTIVE_CF = 15
+ELECTRODE = 2e-12
 
 
 class BenchError(Exception):
@@ -79,9 +88,14 @@ def simulate_blocks(settings, folder, sequencer):
         run_ngspice(folder, name, deck)
 
 
-def simulate_transfer(settings, folder, sequencer):
-    deck = decks.transfer_deck(settings["header"], settings["netlist"], sequencer)
-    run_ngspice(folder, "transfer", deck)
+def simulate_sweep(settings, folder, name, sequencer):
+    deck = decks.sweep_deck(name, settings["header"], settings["netlist"], sequencer)
+    run_ngspice(folder, name, deck)
+    return extract.read_rows(os.path.join(folder, f"{name}_samples.txt"), 3)
+
+
+def pin_voltage(rsen):
+    return IREF * rsen * SOURCE_RESISTANCE / (rsen + SOURCE_RESISTANCE)
 
 
 def main():
@@ -99,19 +113,31 @@ def main():
     for name in extract.NAMES:
         report(f"{name} {values[name]:.6e}")
 
-    # model and transistors over the same sweep
-    model_rows = sweep.run(parameters, os.path.join(folder, "icarus"), sweep.TRANSFER_CSEN,
-                           avdd=float(settings["vdd"]))
-    report("model swept in Icarus")
+    # model and transistors over the Csen sweep
+    avdd = float(settings["vdd"])
+    model_rows = sweep.run(parameters, os.path.join(folder, "icarus"), sweep.TRANSFER_CSEN, avdd=avdd)
+    report("model swept over Csen in Icarus")
     transistors = os.path.join(folder, "transistors")
-    simulate_transfer(settings, transistors, sequencer)
-    transistor_rows = extract.read_rows(os.path.join(transistors, "transfer_samples.txt"), 3)
-
-    # compare
+    transistor_rows = simulate_sweep(settings, transistors, "transfer", sequencer)
     figures = extract.compare(model_rows, transistor_rows)
-    for row in figures["points"]:
-        report("Csen {:.4f} pF, model {:.5f} V, transistors {:.5f} V, difference {:+.3f} mV".format(*row))
+    for csen, model, transistor, difference in figures["points"]:
+        report(f"Csen {csen * 1e12:.4f} pF, model {model:.5f} V, transistors {transistor:.5f} V, "
+               f"difference {difference:+.3f} mV")
+
+    # model and transistors over the Rsen sweep in the resistive mode
+    levels = [pin_voltage(rsen) for rsen in sweep.RESISTIVE_RSEN]
+    swept = sweep.run(parameters, os.path.join(folder, "icarus_resistive"), levels,
+                      RESISTIVE_CREF, RESISTIVE_CF, avdd, mode=1, electrode=ELECTRODE)
+    model_rows = [[rsen, vout, valid] for rsen, (_, vout, valid) in zip(sweep.RESISTIVE_RSEN, swept)]
+    report("model swept over vres in Icarus")
+    transistor_rows = simulate_sweep(settings, transistors, "resistive", sequencer)
+    resistive = extract.compare(model_rows, transistor_rows, "Rsen")
+    for rsen, model, transistor, difference in resistive["points"]:
+        report(f"Rsen {rsen * 1e-3:.3f} kOhm, model {model:.5f} V, transistors {transistor:.5f} V, "
+               f"difference {difference:+.3f} mV")
+
     print(f"error_mv = {figures['error_mv']:.6g}")
+    print(f"resistive_error_mv = {resistive['error_mv']:.6g}")
 
 
 if __name__ == "__main__":

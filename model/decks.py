@@ -5,11 +5,13 @@ import re
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 # cells that the netlist supplies, listed in the bench's cell key
-CELLS = ["romsi_bias", "romsi_core", "romsi_cref_bank", "romsi_cf_bank", "romsi_clkgen", "romsi_buffer"]
+CELLS = ["romsi_bias", "romsi_core", "romsi_cref_bank", "romsi_cf_bank", "romsi_cres", "romsi_clkgen",
+         "romsi_buffer"]
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1"]
 
 CREF_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 80, 255]
 CF_CODES = [0, 1, 2, 4, 8, 16, 15, 31]
+CRES_LEVELS = (0.5, 0.9, 1.3)
 OUT_LEVELS = (0.6, 1.2)
 LOOP_STEPS = (-0.585, 0.0, 0.585)
 LOOP_STEP_CAPACITANCE = 2e-12
@@ -139,6 +141,39 @@ echo "# code charge_out_{OUT_LEVELS[0]}_c charge_out_{OUT_LEVELS[1]}_c ac_capaci
 """
 
 
+def cres(vdd, dvdd):
+    control = []
+    for mode in (1, 0):
+        control.append(f"alter @vmode[dc] = {dvdd if mode else 0}")
+        for level in CRES_LEVELS:
+            control.append(f"alter @vvres[dc] = {level}")
+            control += charge_lines("charge")
+            control += capacitance_lines(f"{mode} {level} $charge", "cres.txt")
+    return f"""
+* supplies and references
+Vavdd avdd 0 {{vdd}}
+Vdvdd dvdd 0 {{dvdd}}
+Vvref vref 0 0.9
+
+{INTEGRATOR_LINES}
+{phase_sources()}
+* mode and the vres level of each run
+Vmode mode 0 {dvdd}
+Vvres vres 0 {CRES_LEVELS[0]}
+
+* device under test
+Xres avdd 0 dvdd 0 n vres vref mode clk1 clk1_b clk2 clk2_b romsi_cres
+
+.save v(n) v(integrated)
+
+.control
+echo "# mode vres_v charge_c ac_capacitance_f" > cres.txt
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
 def loop(vdd, dvdd):
     rows = []
     for step in LOOP_STEPS:
@@ -175,7 +210,7 @@ Vclk2 clk2 0 pwl(0 0 30.1u 0 30.11u {{dvdd}})
 Vclk2_b clk2_b 0 pwl(0 {{dvdd}} 30.1u {{dvdd}} 30.11u 0)
 
 * charge amplifier
-Xcore avdd 0 vref vexc n out out padtop ib_ota en clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_core
+Xcore avdd 0 vref vexc n out out padtop ib_ota en clk1 clk1_b clk1a clk1a_b clk2 clk2_b clk1 romsi_core
 Cpadtop padtop 0 1p
 
 * ideal feedback capacitor, reset against vref in phase 1 and on out in phase 2
@@ -291,11 +326,11 @@ Ven en 0 0
 * clock through 2 kOhm, rising edges at multiples of the period
 Vclk clk_board 0 PULSE(0 {{dvdd}} 0 20n 20n {{{PERIOD}/2-20n}} {PERIOD})
 Rclk clk_board clk 2k
-Xclock dvdd 0 clk dvdd clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_clkgen
+Xclock dvdd 0 clk dvdd 0 clk1 clk1_b clk1a clk1a_b clk2 clk2_b excite excite_b ground romsi_clkgen
 
 * excitation switches with the OTA off and N held at vref
 Vnode n 0 dc 0.9 ac 1
-Xcore avdd 0 vref vexc n out out padtop ib en clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_core
+Xcore avdd 0 vref vexc n out out padtop ib en clk1 clk1_b clk1a clk1a_b excite excite_b ground romsi_core
 Vib ib avdd 0
 
 * sensor and pad load
@@ -334,6 +369,7 @@ Rzero_cref4 cref4 dvss 2k
 * hold-off code 2, reset released at once, enable before edge 1
 Vhold1 hold1_board 0 {{dvdd}}
 Vhold0 hold0_board 0 0
+Vmode mode_board 0 0
 Ven en_board 0 PWL(0 0 {{0.75*period}} 0 {{0.75*period+20n}} {{dvdd}})
 Vrst rst_board 0 PWL(0 0 {{0.25*period}} 0 {{0.25*period+20n}} {{dvdd}})
 
@@ -413,8 +449,9 @@ def compose(title, body_lines, header, netlist, fixture=False):
     return "\n".join(lines + body_lines) + "\n"
 
 
-def transfer_deck(header, netlist, sequencer):
-    lines = inline(os.path.join(ROOT, "benches", "transfer.sp"), sequencer)
+def sweep_deck(name, header, netlist, sequencer):
+    """A sweep deck of benches/, such as transfer or resistive, unchanged but for its includes."""
+    lines = inline(os.path.join(ROOT, "benches", f"{name}.sp"), sequencer)
     return compose(lines[0].lstrip("* "), lines[1:], header, netlist, fixture=True)
 
 

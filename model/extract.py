@@ -17,11 +17,12 @@ CF_CODE = 15
 CP1 = 10e-12
 SETTLED_V = 0.5e-3
 BROWNOUT_SHARE = 0.9
+CUT_SHARE = 0.01
 
 # every name that the model reads, in the order written
-NAMES = ["cref_unit", "cf_unit", "feedback_parasitic", "n_parasitic", "ota_gain", "ota_offset",
-         "loop_time", "n_offset", "reset_charge", "float_gap", "excite_resistance", "buffer_offset",
-         "buffer_gain", "swing_low", "swing_headroom", "brownout"]
+NAMES = ["cref_unit", "cf_unit", "cres", "feedback_parasitic", "n_parasitic", "ota_gain",
+         "ota_offset", "loop_time", "n_offset", "reset_charge", "float_gap", "excite_resistance",
+         "buffer_offset", "buffer_gain", "swing_low", "swing_headroom", "brownout"]
 
 
 class ExtractError(Exception):
@@ -93,6 +94,34 @@ def cf_bank(rows, low=OUT_LEVELS[0], high=OUT_LEVELS[1]):
     unit = fit_unit(weights, capacitances)
     _, charge_low, charge_high, total = by_code(rows, CF_CODE, "Cf")
     return unit, total - (charge_low - charge_high) / (high - low)
+
+
+def cres_block(rows):
+    """Cres, and the capacitance that it leaves on N while mode is low, from rows (mode, vres,
+    charge into N, ac capacitance).
+
+    The charge is that which the virtual ground gives N as the bottom plate moves from vres to vref,
+    so it rises with vres at the slope Cres while mode is high and stays flat while mode is low.
+    """
+    def slope(mode):
+        points = [(row[1], row[2]) for row in rows if int(row[0]) == mode]
+        levels = sorted({level for level, _ in points})
+        if len(levels) < 2:
+            raise ExtractError(f"the Cres run needs two vres levels at mode {mode}")
+        mean_level = sum(level for level, _ in points) / len(points)
+        mean_charge = sum(charge for _, charge in points) / len(points)
+        return (sum((level - mean_level) * (charge - mean_charge) for level, charge in points)
+                / sum((level - mean_level) ** 2 for level, _ in points))
+
+    capacitance = slope(1)
+    if capacitance <= 0:
+        raise ExtractError(f"Cres comes out at {capacitance:.4g} F, so its bottom plate does not "
+                           "move from vres to vref")
+    if abs(slope(0)) > CUT_SHARE * capacitance:
+        raise ExtractError(f"Cres moves {slope(0):.4g} C/V into N with mode low, so it is not cut "
+                           "from N")
+    cut = [row[3] for row in rows if int(row[0]) == 0]
+    return capacitance, sum(cut) / len(cut)
 
 
 def loop(rows, core):
@@ -176,16 +205,20 @@ def timing(rows, capacitance):
     return {"float_gap": gap, "excite_resistance": resistance}, capacitance - sensor
 
 
-def transfer(parameters, cref=CREF_CODE, cf=CF_CODE, csen=0.0, gs=0.0, cp1=CP1, cp2=0.0, vexc=VEXC):
+def transfer(parameters, cref=CREF_CODE, cf=CF_CODE, csen=0.0, gs=0.0, cp1=CP1, cp2=0.0, vexc=VEXC,
+             mode=0, vres=VREF):
     """Output of the charge amplifier less vref at the end of phase 2, as the model has it with vexc
-    equal to vref.
+    equal to vref. With mode 1, padtop stays at vexc and Cres samples vres.
     """
     p = parameters
     c_reference = p["cref_unit"] * cref
+    c_resistive = p["cres"] if mode else 0.0
     c_feedback = p["cf_unit"] * (cf + 1) + p["feedback_parasitic"]
-    c_total = csen + c_reference + c_feedback + cp1 + p["n_parasitic"]
-    leak = gs * vexc * (p["float_gap"] + p["excite_resistance"] * (cp2 + csen))
-    charge = (c_reference - csen) * vexc - p["reset_charge"] + leak + c_total * p["n_offset"]
+    c_total = csen + c_reference + c_resistive + c_feedback + cp1 + p["n_parasitic"]
+    sensor = 0.0 if mode else csen * vexc
+    deficit = 0.0 if mode else vexc * (p["float_gap"] + p["excite_resistance"] * (cp2 + csen))
+    charge = (c_reference * vexc - sensor - c_resistive * (VREF - vres) - p["reset_charge"]
+              + gs * deficit + c_total * p["n_offset"])
     return charge / (c_feedback + c_total / p["ota_gain"] + gs * p["loop_time"])
 
 
@@ -221,13 +254,14 @@ def parameters(folder):
     result = {}
     result["cref_unit"], cref_parasitic = cref_bank(rows("cref_bank", 3))
     result["cf_unit"], cf_parasitic = cf_bank(rows("cf_bank", 4))
+    result["cres"], cres_parasitic = cres_block(rows("cres", 4))
     capacitance = read_note(os.path.join(folder, "timing.txt"), "n_capacitance_f")
     figures, core = timing(rows("timing", 4), capacitance)
     result.update(figures)
     result.update(loop(rows("loop", 6), core))
     result.update(buffer(rows("buffer", 2)))
     result.update(bias(rows("bias", 2)))
-    result["n_parasitic"] = core + cref_parasitic + cf_parasitic
+    result["n_parasitic"] = core + cref_parasitic + cf_parasitic + cres_parasitic
     result.update(reset(rows("reset", 5), result))
     return result
 
@@ -242,10 +276,10 @@ def write_parameters(folder, path, command):
     return values
 
 
-def compare(model_rows, transistor_rows):
-    """Largest |Vout of the model - Vout of the transistors| in mV over the same Csen points.
+def compare(model_rows, transistor_rows, swept="Csen"):
+    """Largest |Vout of the model - Vout of the transistors| in mV over the same sweep points.
 
-    Each row is (Csen, Vout, valid at the sample).
+    Each row is (swept value, such as Csen or Rsen, Vout, valid at the sample).
     """
     if len(model_rows) != len(transistor_rows):
         raise ExtractError(f"{len(model_rows)} model samples against {len(transistor_rows)} "
@@ -253,11 +287,11 @@ def compare(model_rows, transistor_rows):
     points = []
     for model, transistors in zip(model_rows, transistor_rows):
         if abs(model[0] - transistors[0]) > 1e-4 * abs(transistors[0]):
-            raise ExtractError(f"Csen {model[0]:.4g} of the model against {transistors[0]:.4g}")
+            raise ExtractError(f"{swept} {model[0]:.4g} of the model against {transistors[0]:.4g}")
         if model[2] < 0.5 or transistors[2] < 0.5:
-            raise ExtractError(f"a sample at Csen {model[0]:.4g} was taken while valid was low")
+            raise ExtractError(f"a sample at {swept} {model[0]:.4g} was taken while valid was low")
         difference = (model[1] - transistors[1]) * 1e3
-        points.append((transistors[0] * 1e12, model[1], transistors[1], difference))
+        points.append((transistors[0], model[1], transistors[1], difference))
     return {"error_mv": max(abs(point[3]) for point in points), "points": points}
 
 

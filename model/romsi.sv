@@ -3,12 +3,13 @@
 `timescale 1ns/1ps
 
 module romsi (
-    input  logic       clk, rst_n, en,
+    input  logic       clk, rst_n, en, mode,
     input  logic [1:0] holdoff,
     input  logic [7:0] cref,
     input  logic [4:0] cf,
     input  real        avdd, vref, vexc,     // volts
     input  real        csen, gs, cp1, cp2,   // farads, siemens, farads, farads
+    input  real        vres,                 // volts
     output real        vout,
     output logic       valid
 );
@@ -19,6 +20,7 @@ module romsi (
     // parameters, the ideal converter of the specification unless +params=FILE names a file
     real cref_unit          = 25e-15;      // F
     real cf_unit            = 250e-15;     // F
+    real cres               = 3e-12;       // F
     real feedback_parasitic = 0.0;         // F, core coupling from N and g to out
     real n_parasitic        = 0.0;         // F, switches, wires and Ccds in series with g
     real ota_gain           = 1e4;         // from N to out in phase 2
@@ -34,11 +36,11 @@ module romsi (
     real swing_headroom     = 0.44;        // V below avdd
     real brownout           = 1.7;         // V
 
-    logic bias_en, run;
+    logic bias_en, run, mode_held;
 
     romsi_sequencer sequencer (
-        .clk(clk), .rst_n(rst_n), .en(en), .holdoff(holdoff),
-        .bias_en(bias_en), .run(run), .valid(valid)
+        .clk(clk), .rst_n(rst_n), .en(en), .mode(mode), .holdoff(holdoff),
+        .bias_en(bias_en), .run(run), .valid(valid), .mode_held(mode_held)
     );
 
     // read the parameter file
@@ -69,6 +71,7 @@ module romsi (
             found = found + 1;
             if (name == "cref_unit") cref_unit = value;
             else if (name == "cf_unit") cf_unit = value;
+            else if (name == "cres") cres = value;
             else if (name == "feedback_parasitic") feedback_parasitic = value;
             else if (name == "n_parasitic") n_parasitic = value;
             else if (name == "ota_gain") ota_gain = value;
@@ -86,8 +89,8 @@ module romsi (
             else $fatal(1, "romsi: %s: unknown parameter %s", path, name);
         end
         $fclose(file);
-        if (found != 16)
-            $fatal(1, "romsi: %s holds %0d parameters, the model needs 16", path, found);
+        if (found != 17)
+            $fatal(1, "romsi: %s holds %0d parameters, the model needs 17", path, found);
     endtask
 
     // switch phases
@@ -97,7 +100,8 @@ module romsi (
     // charge state of phase 2
     logic [7:0] cref_active;
     logic [4:0] cf_active;
-    real q_reference, q_removed, csen_reset, phase2_start;
+    logic resistive;
+    real q_reference, q_removed, csen_reset, vres_sampled, phase2_start;
     logic amplifying = 1'b0;
     logic tick = 1'b0;
 
@@ -107,26 +111,36 @@ module romsi (
 
     // output less vref at the end of phase 2
     function automatic real transfer();
-        real c_reference, c_total, q_sensor, q_leak, elapsed;
+        real c_reference, c_resistive, c_total, padtop_reset, q_sensor, q_resistive, q_leak;
+        real deficit, elapsed;
 
         c_reference = cref_unit*cref_active;
-        c_total = csen + c_reference + c_feedback(cf_active) + cp1 + n_parasitic;
+        c_resistive = resistive ? cres : 0.0;
+        c_total = csen + c_reference + c_resistive + c_feedback(cf_active) + cp1 + n_parasitic;
 
-        // sensor charge since phase 1, where a change of csen in phase 2 sees only vexc - vref
-        q_sensor = csen*vexc - (csen - csen_reset)*vref;
+        // sensor charge since phase 1, padtop from avss to vexc, or held at vexc in the resistive mode
+        padtop_reset = resistive ? vexc : 0.0;
+        q_sensor = csen*(vexc - vref) - csen_reset*(padtop_reset - vref);
+
+        // Cres charge, its bottom plate from vres to vref
+        q_resistive = c_resistive*(vref - vres_sampled);
 
         // drain of N through Gs while N floats, while padtop rises, and after
         elapsed = ($realtime - phase2_start)*1e-9;
-        q_leak = gs*(vexc*(float_gap + excite_resistance*(cp2 + csen)) + (vref - vexc)*elapsed);
+        deficit = resistive ? 0.0 : vexc*(float_gap + excite_resistance*(cp2 + csen));
+        q_leak = gs*(deficit + (vref - vexc)*elapsed);
 
-        return (q_reference - q_sensor - reset_charge + q_leak + c_total*n_offset - q_removed)
+        return (q_reference - q_sensor - q_resistive - reset_charge + q_leak + c_total*n_offset
+                - q_removed)
                / (c_feedback(cf_active) + c_total/ota_gain + gs*loop_time);
     endfunction
 
-    // start phase 2 from the codes and sensor of the moment
+    // start phase 2 from the codes, mode and inputs of the moment
     task automatic start_amplify();
         cref_active = cref;
         cf_active = cf;
+        resistive = mode_held;
+        vres_sampled = vres;
         q_reference = cref_unit*cref*vexc;
         q_removed = 0.0;
         csen_reset = csen;

@@ -6,10 +6,12 @@ module romsi_sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       mode,
     input  logic [1:0] holdoff,
     output logic       bias_en,
     output logic       run,
-    output logic       valid
+    output logic       valid,
+    output logic       mode_held
 );
 
     logic [1:0] holdoff_code;
@@ -20,20 +22,25 @@ module romsi_sequencer (
             bias_en      <= 1'b0;
             run          <= 1'b0;
             valid        <= 1'b0;
+            mode_held    <= 1'b0;
             holdoff_code <= 2'd0;
             count        <= 3'd0;
 
         // power down at the first edge that samples en low
         end else if (!en) begin
-            bias_en <= 1'b0;
-            run     <= 1'b0;
-            valid   <= 1'b0;
-            count   <= 3'd0;
+            bias_en   <= 1'b0;
+            run       <= 1'b0;
+            valid     <= 1'b0;
+            mode_held <= 1'b0;
+            count     <= 3'd0;
 
-        // wake the bias and keep the hold-off code
+        // wake the bias and keep the hold-off code and the mode
+        // A mode change while converting waits for the next wake-up, because Cres needs the
+        // hold-off to settle vres after it joins N.
         end else if (!bias_en) begin
             bias_en      <= 1'b1;
             holdoff_code <= holdoff;
+            mode_held    <= mode;
             count        <= 3'd0;
 
         // count holdoff + 2 edges in phase 1, then release the clock

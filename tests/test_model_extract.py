@@ -63,6 +63,34 @@ def test_cf_bank_slip_is_not_absorbed_at_code_15():
     assert 16 * unit / (units(15) * 250e-15) - 1 > 0.03
 
 
+# Cres
+
+def test_cres_and_its_cut_capacitance_of_a_known_block_in_either_order():
+    for order in (rows("cres", 4), list(reversed(rows("cres", 4)))):
+        capacitance, cut = extract.cres_block(order)
+        assert capacitance == pytest.approx(3e-12, rel=1e-6)
+        assert cut == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_cres_with_swapped_bottom_plate_phases_fails():
+    swapped = [[mode, level, -charge if mode else charge, total]
+               for mode, level, charge, total in rows("cres", 4)]
+    with pytest.raises(extract.ExtractError, match="does not move"):
+        extract.cres_block(swapped)
+
+
+def test_cres_left_on_n_with_mode_low_fails():
+    uncut = [[mode, level, charge if mode else 3e-12 * (level - 0.9), total]
+             for mode, level, charge, total in rows("cres", 4)]
+    with pytest.raises(extract.ExtractError, match="not cut"):
+        extract.cres_block(uncut)
+
+
+def test_cres_at_one_level_fails():
+    with pytest.raises(extract.ExtractError, match="two vres levels"):
+        extract.cres_block([row for row in rows("cres", 4) if row[1] == 0.9])
+
+
 # loop, buffer, bias and timing
 
 def test_loop_figures_of_a_known_amplifier_in_either_order():
@@ -130,7 +158,7 @@ def test_reset_recovers_offset_and_charge():
     values = extract.parameters(BLOCKS)
     assert values["n_offset"] == pytest.approx(70e-6, rel=1e-4)
     assert values["reset_charge"] == pytest.approx(-1e-15, rel=1e-3)
-    assert values["n_parasitic"] == pytest.approx(0.57e-12, rel=1e-4)
+    assert values["n_parasitic"] == pytest.approx(0.572e-12, rel=1e-4)
 
 
 def test_reset_with_valid_low_fails(tmp_path):
@@ -150,9 +178,10 @@ def test_parameter_file_holds_every_name_once(tmp_path):
     assert names == extract.NAMES
 
 
-def test_missing_block_run_fails(tmp_path):
+@pytest.mark.parametrize("name", ["loop.txt", "cres.txt"])
+def test_missing_block_run_fails(tmp_path, name):
     folder = copy_blocks(tmp_path)
-    os.remove(folder / "loop.txt")
+    os.remove(folder / name)
     with pytest.raises(extract.ExtractError):
         extract.parameters(str(folder))
 
@@ -188,6 +217,16 @@ def test_compare_takes_the_largest_difference_in_either_order():
     assert extract.compare(model[::-1], transistors[::-1])["error_mv"] == pytest.approx(1.2, rel=1e-6)
 
 
+def test_compare_of_a_resistive_sweep_in_either_order():
+    transistors = [[50e3, 0.60, 1], [90e3, 0.90, 1], [130e3, 1.20, 1]]
+    model = [[50e3, 0.6004, 1], [90e3, 0.9015, 1], [130e3, 1.1991, 1]]
+    figures = extract.compare(model, transistors, "Rsen")
+    assert figures["error_mv"] == pytest.approx(1.5, rel=1e-6)
+    reversed_figures = extract.compare(model[::-1], transistors[::-1], "Rsen")
+    assert reversed_figures["error_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["points"][0][0] == 50e3
+
+
 def test_compare_refuses_other_points_or_low_valid():
     transistors = [[0.7e-12, 1.19, 1], [3.3e-12, 0.61, 1]]
     with pytest.raises(extract.ExtractError):
@@ -210,6 +249,58 @@ def test_model_follows_the_extracted_transfer(tmp_path):
         expected = out + values["buffer_offset"] + (values["buffer_gain"] - 1) * (out - 0.9)
         assert valid == 1
         assert vout == pytest.approx(expected, abs=2e-6)
+
+
+def test_model_follows_the_extracted_transfer_in_the_resistive_mode(tmp_path):
+    parameters = tmp_path / "case.params"
+    values = extract.write_parameters(BLOCKS, str(parameters), "test")
+    points = [0.5, 0.9, 1.3]
+    model = sweep.run(str(parameters), str(tmp_path / "icarus"), points, cref=0, cf=15, mode=1)
+    for (vres, vout, valid), point in zip(model, points):
+        out = 0.9 + extract.transfer(values, cref=0, cf=15, csen=2e-12, gs=10e-9, cp2=50e-12,
+                                     mode=1, vres=point)
+        expected = out + values["buffer_offset"] + (values["buffer_gain"] - 1) * (out - 0.9)
+        assert valid == 1
+        assert vres == pytest.approx(point)
+        assert vout == pytest.approx(expected, abs=2e-6)
+
+
+def test_ideal_model_gives_the_resistive_transfer(tmp_path):
+    # Vout = Vref - Cres x (Vref - vres) / Cf at Cref code 0, whatever electrode is on the pads
+    parameters = os.path.join(CASES, "model_ideal.params")
+    points = [0.5, 0.9, 1.3]
+    for electrode in (0.0, 2e-12):
+        model = sweep.run(parameters, str(tmp_path / "icarus"), points, cref=0, cf=15, mode=1,
+                          electrode=electrode)
+        assert [row[1] for row in model] == pytest.approx([0.6, 0.9, 1.2], abs=1e-4)
+
+
+def test_ideal_model_gives_the_capacitive_transfer(tmp_path):
+    parameters = os.path.join(CASES, "model_ideal.params")
+    model = sweep.run(parameters, str(tmp_path / "icarus"), [0.7e-12, 3.3e-12])
+    assert [row[1] for row in model] == pytest.approx([1.1925, 0.6075], abs=1e-4)
+
+
+def test_python_transfer_of_the_ideal_resistive_mode():
+    values = {name: float(value) for name, value in
+              (line.split() for line in open(os.path.join(CASES, "model_ideal.params"))
+               if not line.startswith("#"))}
+    for level, swing in ((0.5, -0.3), (1.3, 0.3)):
+        out = extract.transfer(values, cref=0, cf=15, csen=2e-12, mode=1, vres=level)
+        assert out == pytest.approx(swing, abs=1e-6)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--mode", "1", "--vres", "0.5 high"],
+    ["--mode", "1", "--vres", "2.5"],
+    ["--mode", "1"],
+    ["--vres", "0.5"],
+    ["--mode", "1", "--vres", "0.5", "1p", "2p"],
+])
+def test_sweep_refuses_a_garbled_or_misplaced_vres(tmp_path, arguments):
+    parameters = os.path.join(CASES, "model_ideal.params")
+    with pytest.raises(sweep.SweepError):
+        sweep.main(["sweep.py", "--params", parameters, "--folder", str(tmp_path)] + arguments)
 
 
 def test_model_refuses_a_garbled_parameter_file(tmp_path):

@@ -10,6 +10,9 @@ CREF_UNIT = 25e-15
 CREF_PARASITIC = 30e-15
 CF_UNIT = 250e-15
 CF_PARASITIC = 40e-15
+CRES = 3e-12
+CRES_PARASITIC = 2e-15
+CRES_INJECTION = 5e-15
 CORE = 0.5e-12
 FLOAT_GAP = 200e-9
 EXCITE_RESISTANCE = 1.2e3
@@ -49,6 +52,14 @@ def main():
           + [f"{code} {0.3 * (code + 1) * CF_UNIT:.9e} {-0.3 * (code + 1) * CF_UNIT:.9e} "
              f"{(code + 1) * CF_UNIT + CF_PARASITIC:.9e}" for code in codes])
 
+    # Cres charge rises with vres and carries a fixed injection, and none reaches N with mode low
+    levels = (0.5, 0.9, 1.3)
+    write("cres.txt", "a Cres of 3 pF with 2 fF left on N while it is cut",
+          ["# mode vres_v charge_c ac_capacitance_f"]
+          + [f"1 {level} {CRES * (level - 0.9) + CRES_INJECTION:.9e} {CRES + CRES_PARASITIC:.9e}"
+             for level in levels]
+          + [f"0 {level} {CRES_INJECTION:.9e} {CRES_PARASITIC:.9e}" for level in levels])
+
     sensor = 2e-12
     write("timing.txt", "N floats 200 ns and padtop rises through 1.2 kOhm",
           ["# cp2_f csen_f open_s deficit_vs"]
@@ -80,7 +91,7 @@ def main():
 
     # zero charge at Cf code 15 with 10 pF on N, every parameter above
     c_feedback = 16 * CF_UNIT + FEEDBACK_PARASITIC
-    c_total = c_feedback + 10e-12 + CORE + CREF_PARASITIC + CF_PARASITIC
+    c_total = c_feedback + 10e-12 + CORE + CREF_PARASITIC + CF_PARASITIC + CRES_PARASITIC
     swing = (c_total * N_OFFSET - RESET_CHARGE) / (c_feedback + c_total / OTA_GAIN)
     shift = N_OFFSET - swing / OTA_GAIN
     vout = buffered(0.9 + swing)

@@ -8,18 +8,21 @@ It contains the sequencer RTL itself, so you compile the two together with your 
 
 The model evaluates the charge that the transistors move in each phase, with parameters extracted
 from block simulations at a corner. At tt and slow it agrees with the transistors to within the 2 mV
-that the specification allows over the transfer sweep.
+that the specification allows over the transfer sweep and over the Rsen sweep of the resistive
+mode.
 
 ## Ports
 
 | port | type | unit | function |
 |---|---|---|---|
 | clk, rst_n, en | logic | | as on the macro, to the sequencer |
+| mode | logic | | resistive mode, to the sequencer, which holds it from the wake edge to power-down |
 | holdoff | logic [1:0] | | hold-off of holdoff + 2 cycles |
 | cref | logic [7:0] | | Cref code, taken at its binary weight |
 | cf | logic [4:0] | | Cf code, Cf = (code + 1) units |
 | avdd, vref, vexc | real | V | analog supply and the two references |
 | csen, gs, cp1, cp2 | real | F, S, F, F | sensor capacitance and conductance, pad capacitance of padbot and padtop |
+| vres | real | V | resistive-sensor pin, Rsen x Iref, taken when phase 2 starts |
 | vout | real | V | buffered output |
 | valid | logic | | from the sequencer, unchanged |
 
@@ -53,11 +56,26 @@ charge as the banks do. A Cref unit that joins N brings its phase-1 charge and t
 plate, one that leaves keeps what it has given, and a Cf unit that leaves takes its share of the
 output charge. That sample is wrong and the next one is right.
 
+## Resistive mode
+
+The sequencer takes mode at the edge that wakes the bias and holds it as mode_held until
+power-down, so a change of mode while converting reaches the model at the next wake-up. While
+mode_held is high, Cres joins N, its bottom plate moves from vres to vref as phase 2 starts, and
+padtop stays at vexc in both phases:
+
+    Vout = Vref + (Cref x Vexc - Cres x (Vref - Vres) - Qreset + Qleak + Ctotal x Noffset)
+                  / (Cf + Ctotal / A + Gs x Tloop)
+
+Ctotal then holds Cres as well. An electrode left on the pads moves no charge and only adds to
+Ctotal, and Qleak keeps only the drain through Gs while vexc differs from vref, because padtop
+never rises. The model takes vres when phase 2 starts. The transistors sample it through phase 1,
+so vres must have settled by the end of phase 1, which the model does not check.
+
 ## Parameters
 
 Without `+params=FILE` the model is the ideal converter of the specification. It then has units of
-25 and 250 fF, an OTA gain of 80 dB and no parasitics or offsets, clips vout to 0.45 V and to
-avdd - 0.44 V, and gives 0 V below the lowest specified supply of 1.7 V. A parameter file holds one
+25 and 250 fF, a Cres of 3 pF, an OTA gain of 80 dB and no parasitics or offsets, clips vout to
+0.45 V and to avdd - 0.44 V, and gives 0 V below the lowest specified supply of 1.7 V. A parameter file holds one
 `name value` line for each of the parameters below, in SI units, and the model stops with an error
 on a missing file, an unknown name or a missing parameter. `romsi_tt.params` is the set extracted at
 tt.
@@ -66,8 +84,9 @@ tt.
 |---|---|---|
 | cref_unit | Cref unit capacitance | Cref bank, charge into N held at vref at eleven codes, least-squares fit of charge against code |
 | cf_unit | Cf unit capacitance | Cf bank, charge into N as out goes to 0.6 and 1.2 V at eight codes, fit against code + 1 |
+| cres | Cres capacitance in the resistive mode | Cres block with mode high, charge into N held at vref at vres of 0.5, 0.9 and 1.3 V, slope against vres. With mode low the charge must stay flat |
 | feedback_parasitic | coupling of the core from N and g to out, added to Cf | charge amplifier around an ideal 4 pF Cf, output step for a known charge step |
-| n_parasitic | capacitance on N beside the signal capacitors | ac on N of the core and of each bank |
+| n_parasitic | capacitance on N beside the signal capacitors | ac on N of the core, of each bank and of the Cres block with mode low |
 | ota_gain | gain from N to out in phase 2 | charge amplifier, N against out for the two charge steps |
 | ota_offset | out less vref in phase 1 | charge amplifier in phase 1 |
 | loop_time | integral of the N excursion per volt of output step | charge amplifier, N over phase 2 |
@@ -85,20 +104,23 @@ absorbed.
 
 ## The model bench
 
-signoff runs `model/bench.py` at tt and at slow, the corners of row model_agreement. The bench runs
-the block decks of `decks.py`, writes the parameters with `extract.py`, sweeps the model in Icarus with
-`romsi_sweep_tb.sv` over the eight Csen values of the transfer bench, runs the transfer deck on the
-transistors itself, and prints model.error_mv, the largest difference of the eight. A corner takes
-about four minutes.
+signoff runs `model/bench.py` at tt and at slow, the corners of rows model_agreement and
+model_resistive_agreement. The bench runs the block decks of `decks.py` and writes the parameters
+with `extract.py`. It then sweeps the model in Icarus with `romsi_sweep_tb.sv` over the eight Csen
+values of the transfer bench and over the eight Rsen values of the resistive bench, and runs both
+decks on the transistors itself, unchanged but for their includes. It prints model.error_mv and
+model.resistive_error_mv, the largest difference of each sweep. The model's vres is the pin voltage
+of the resistive bench, 10 uA through Rsen in parallel with the 1 GOhm output resistance of the
+current reference. A corner takes about nine minutes.
 
-| corner | model.error_mv | limit | run |
-|---|---|---|---|
-| tt | 0.086 mV at Csen 0.7 pF | 2 mV | `signoff sim signoff/romsi.toml model --corner tt --out build/model/tt` |
-| slow | 0.181 mV at Csen 0.7 pF | 2 mV | `signoff sim signoff/romsi.toml model --corner slow --out build/model/slow` |
+| corner | model.error_mv | model.resistive_error_mv | limit | run |
+|---|---|---|---|---|
+| tt | 0.088 mV at Csen 0.7 pF | 0.165 mV at Rsen 50 kOhm | 2 mV | `signoff sim signoff/romsi.toml model --corner tt --out build/work/model/model_tt` |
+| slow | 0.180 mV at Csen 0.7 pF | 0.264 mV at Rsen 50 kOhm | 2 mV | `signoff sim signoff/romsi.toml model --corner slow --out build/work/model/model_slow` |
 
 You can write `romsi_tt.params` again from the block runs of a tt run:
 
-    python3 model/extract.py build/model/tt/spec/model/tt/blocks model/romsi_tt.params
+    python3 model/extract.py build/work/model/model_tt/spec/model/tt/blocks model/romsi_tt.params
 
 ## Quick figures
 
@@ -106,3 +128,9 @@ You can write `romsi_tt.params` again from the block runs of a tt run:
 from the model with `romsi_tt.params`. It needs only Icarus and Python:
 
     make model CSEN="0.7p 1.5p 3.3p" CREF=80 CF=15
+
+With MODE=1 it prints the resistive transfer over the vres values that you give, with the vres
+recovered from Vout with the nominal Cref, Cf and a Cres of 3 pF. CSEN then names the one
+electrode left on the pads (2 pF unless given):
+
+    make model MODE=1 VRES="0.5 0.9 1.3" CREF=0 CF=15
