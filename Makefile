@@ -74,11 +74,11 @@ sweep: all
 	signoff sim signoff/romsi.toml transfer --corner tt
 	$(PYTHON) benches/measure.py recover $(SWEEP_SAMPLES)
 
-# print Vout and the recovered Csen from the real-number model at tt, for example
-# make model CSEN="0.7p 1.5p" CREF=80 CF=15
+# print Vout and the recovered Csen or vres from the real-number model at tt, for example
+# make model CSEN="0.7p 1.5p" CREF=80 CF=15, or make model MODE=1 VRES="0.5 1.3" CREF=0 CF=15
 model: venv
 	$(PYTHON) model/sweep.py --params model/romsi_tt.params $(if $(CREF),--cref $(CREF)) \
-	  $(if $(CF),--cf $(CF)) $(CSEN)
+	  $(if $(CF),--cf $(CF)) $(if $(MODE),--mode $(MODE)) $(if $(VRES),--vres "$(VRES)") $(CSEN)
 
 # OTA gain over the output range at each corner
 ota-gain: all
@@ -108,7 +108,7 @@ clkgen: venv
 	! grep -q '| \(missed\|not measured\)' \
 	  $(foreach corner,$(CORNERS),$(CLKGEN_RUNS)/$(corner)/spec/table.md)
 
-# draw the datasheet plots in doc/ from their own runs (about 8 minutes)
+# draw the datasheet plots in doc/ from their own runs (about 13 minutes)
 # signoff sim also judges the typical-only function_typical row at slow and fast and exits 1 there,
 # so the transfer status is not used. The plot script fails on a missing or garbled samples file.
 PLOT_RUNS = build/plots
@@ -122,7 +122,31 @@ plots: all $(VENV)/plotting
 	done
 	signoff sim signoff/romsi.toml noise --corner tt --out $(PLOT_RUNS)/noise/tt
 	signoff sim benches/datasheet.toml curve_wakeup --corner tt --out $(PLOT_RUNS)/wakeup/tt
+	signoff sim signoff/romsi.toml resistive --corner tt --out $(PLOT_RUNS)/resistive/tt
 	$(PYTHON) tools/datasheet_plots.py plots $(PLOT_RUNS)
 
+# convert the 1 kHz resistive sweep at Iref = 1 uA up to 1.3 MOhm at each corner, in parallel
+# Each corner simulates 15 ms, about 15 CPU minutes. Every corner runs even when another misses a
+# row, and the target fails when any corner exits non-zero or leaves a row missed or not measured.
+SWEEP_RUNS = build/resistive_sweep
+
+.PHONY: resistive-sweep
+resistive-sweep: all
+	@failed=""; \
+	for corner in $(CORNERS); do \
+	  ( signoff sim benches/resistive_sweep.toml resistive_sweep --corner $$corner \
+	      --out $(SWEEP_RUNS)/$$corner > $(SWEEP_RUNS)-$$corner.log 2>&1; \
+	    echo $$? > $(SWEEP_RUNS)-$$corner.status ) & \
+	done; \
+	wait; \
+	for corner in $(CORNERS); do \
+	  echo "resistive_sweep at $$corner"; cat $(SWEEP_RUNS)-$$corner.log; \
+	  if [ "$$(cat $(SWEEP_RUNS)-$$corner.status)" != 0 ] || \
+	     grep -q '| \(missed\|not measured\)' $(SWEEP_RUNS)/$$corner/spec/table.md; then \
+	    failed="$$failed $$corner"; \
+	  fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "resistive-sweep failed at:$$failed"; exit 1; fi
+
 clean:
-	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model
+	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model $(SWEEP_RUNS) $(SWEEP_RUNS)-*.log $(SWEEP_RUNS)-*.status

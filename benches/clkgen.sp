@@ -7,9 +7,11 @@ vclk clk_source 0 pulse({dvdd} 0 {period/2} 20n 20n {period/2 - 20n} {period})
 rclk clk_source clk 2k
 vrun run_source 0 {dvdd}
 rrun run_source run 2k
+vmode mode_source 0 0
+rmode mode_source mode 2k
 
 * device under test
-xgen dvdd 0 clk run clk1 clk1_b clk1a clk1a_b clk2 clk2_b romsi_clkgen
+xgen dvdd 0 clk run mode clk1 clk1_b clk1a clk1a_b clk2 clk2_b excite excite_b ground romsi_clkgen
 
 * switch gate loads
 cclk1 clk1 0 0.5p
@@ -18,6 +20,9 @@ cclk2 clk2 0 0.5p
 cclk2_b clk2_b 0 0.5p
 cclk1a clk1a 0 0.1p
 cclk1a_b clk1a_b 0 0.1p
+cexcite excite 0 50f
+cexcite_b excite_b 0 20f
+cground ground 0 20f
 
 * saves
 .save v(dvdd) i(vdvdd) v(clk1) v(clk2) v(clk1a)

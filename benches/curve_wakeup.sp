@@ -9,6 +9,7 @@
 * falls on edge 8 from time zero, which is edge 6 of the wake-up.
 Vhold1 hold1_board 0 {dvdd}
 Vhold0 hold0_board 0 0
+Vmode mode_board 0 0
 Ven en_board 0 PWL(0 0 {2.75*period} 0 {2.75*period+20n} {dvdd})
 Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 

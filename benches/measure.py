@@ -9,6 +9,8 @@ VREF = 0.9
 VEXC = 0.9
 CREF_NOMINAL = 2e-12
 CF_NOMINAL = 4e-12
+CRES_NOMINAL = 3e-12
+IREF_NOMINAL = 10e-6
 
 
 class MeasureError(Exception):
@@ -60,17 +62,22 @@ def fit_line(xs, ys):
     return slope, mean_y - slope * mean_x
 
 
+def sweep_columns(rows, name):
+    """Swept values and Vout of (value, Vout, valid at the sample) rows, all valid and distinct."""
+    if any(row[2] < 0.5 for row in rows):
+        raise MeasureError("a sample was taken while valid was low")
+    values = [row[0] for row in rows]
+    if len(set(values)) != len(values):
+        raise MeasureError(f"repeated {name} value")
+    return values, [row[1] for row in rows]
+
+
 def transfer(rows, cref=CREF_NOMINAL, cf=CF_NOMINAL):
     """INL in % of span, largest Csen recovery error in fF, gain error in %.
 
     Each row is (Csen, Vout, valid at the sample).
     """
-    if any(row[2] < 0.5 for row in rows):
-        raise MeasureError("a sample was taken while valid was low")
-    csen = [row[0] for row in rows]
-    vout = [row[1] for row in rows]
-    if len(set(csen)) != len(csen):
-        raise MeasureError("repeated Csen value")
+    csen, vout = sweep_columns(rows, "Csen")
     slope, offset = fit_line(csen, vout)
     inl = max(abs(v - (slope * c + offset)) for c, v in zip(csen, vout)) / SPAN * 100
     recovered = [value for _, _, value in recover(rows, cref, cf)]
@@ -83,6 +90,40 @@ def transfer(rows, cref=CREF_NOMINAL, cf=CF_NOMINAL):
 def recover(rows, cref=CREF_NOMINAL, cf=CF_NOMINAL):
     """Csen recovered from each Vout with the nominal Cref, Cf and Vref."""
     return [(row[0], row[1], cref - (row[1] - VREF) * cf / VEXC) for row in rows]
+
+
+def resistive(rows, iref=IREF_NOMINAL, cres=CRES_NOMINAL, cref=0.0, cf=CF_NOMINAL):
+    """INL in % of span, gain error in %, largest Rsen recovery error in % of the Rsen range, and
+    the larger distance of the two end samples from their ideal Vout in % of span.
+
+    Each row is (Rsen, Vout, valid at the sample).
+    """
+    rsen, vout = sweep_columns(rows, "Rsen")
+
+    slope, offset = fit_line(rsen, vout)
+    gain = (slope / (cres * iref / cf) - 1) * 100
+
+    # measure the ends against their ideal values
+    # A dead or inverted Cres path keeps a clean INL, so the ends are a figure of their own. It is
+    # printed rather than raised, because a bench that stops gives the gain row no value to judge.
+    ends = max(abs(vout[rsen.index(end)] - resistive_vout(end, iref, cres, cref, cf))
+               for end in (min(rsen), max(rsen))) / SPAN * 100
+
+    inl = max(abs(v - (slope * r + offset)) for r, v in zip(rsen, vout)) / SPAN * 100
+    span = max(rsen) - min(rsen)
+    recovered = [value for _, _, value in recover_rsen(rows, iref, cres, cref, cf)]
+    error = max(abs(found - r) for found, r in zip(recovered, rsen)) / span * 100
+    return {"inl_pct": inl, "gain_error_pct": gain, "recovery_error_pct": error, "end_error_pct": ends}
+
+
+def resistive_vout(rsen, iref=IREF_NOMINAL, cres=CRES_NOMINAL, cref=0.0, cf=CF_NOMINAL):
+    return VREF + (cref * VEXC - cres * (VREF - rsen * iref)) / cf
+
+
+def recover_rsen(rows, iref=IREF_NOMINAL, cres=CRES_NOMINAL, cref=0.0, cf=CF_NOMINAL):
+    """Rsen recovered from each Vout with the nominal Cres, Cref, Cf and Vref."""
+    return [(row[0], row[1], (VREF - (cref * VEXC - (row[1] - VREF) * cf) / cres) / iref)
+            for row in rows]
 
 
 def parasitic_shift(rows):
@@ -162,7 +203,8 @@ def noise(phase1, phase2, gain, delay, cf=CF_NOMINAL):
 
 def main(argv):
     if len(argv) < 3:
-        raise MeasureError("usage: measure.py transfer|recover|parasitics SAMPLES, or measure.py wake IDEAL_VOUT SAMPLES...")
+        raise MeasureError("usage: measure.py transfer|recover|parasitics SAMPLES, measure.py resistive SAMPLES [IREF], "
+                           "or measure.py wake IDEAL_VOUT SAMPLES...")
     kind, path = argv[1], argv[2]
     if kind == "transfer":
         figures = transfer(read_rows(path, 3))
@@ -171,6 +213,16 @@ def main(argv):
         for csen, vout, recovered in recover(read_rows(path, 3)):
             print(f"{csen * 1e12:10.4f} {vout:10.5f} {recovered * 1e12:15.4f} {(recovered - csen) * 1e15:11.2f}")
         figures = transfer(read_rows(path, 3))
+    elif kind == "resistive":
+        if len(argv) not in (3, 4):
+            raise MeasureError("resistive needs SAMPLES and optionally IREF")
+        try:
+            iref = float(argv[3]) if len(argv) == 4 else IREF_NOMINAL
+        except ValueError:
+            raise MeasureError(f"Iref is not a number: {argv[3]!r}") from None
+        if not 0 < iref < math.inf:
+            raise MeasureError(f"Iref must be positive and finite, got {argv[3]}")
+        figures = resistive(read_rows(path, 3), iref)
     elif kind == "parasitics":
         figures = parasitic_shift(read_rows(path, 4))
     elif kind == "wake":

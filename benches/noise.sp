@@ -8,6 +8,8 @@ Vbias bias_board 0 {dvdd}
 Rbias bias_board bias_en 2k
 Vrun run_board 0 {dvdd}
 Rrun run_board run 2k
+Vmode mode_board 0 0
+Rmode mode_board mode_held 2k
 .csparam supply = {dvdd}
 
 * Each phase first checks its operating point, so that a dead bias cannot read as low noise.

@@ -49,7 +49,8 @@ Xbias avdd 0 bias_en ib_ota ib_buf romsi_bias
 * device under test
 * The probe sits between the core's two loop ports, the OTA output (out_ota) and the far side of
 * Sfb (out), so that both phase loops cross it and the core is measured as drawn.
-Xcore avdd 0 vref vexc n out_ota out padtop ib_ota bias_en clk1 clk1_b clk1a clk1a_b clk2 clk2_b
+* In the capacitive mode the excitation phases are clk2, clk2_b and clk1.
+Xcore avdd 0 vref vexc n out_ota out padtop ib_ota bias_en clk1 clk1_b clk1a clk1a_b clk2 clk2_b clk1
 + romsi_core
 
 * loop probe, voltage and current injection at the OTA output

@@ -7,6 +7,7 @@
 * hold-off code 2, reset released at once, enable before edge 1
 Vhold1 hold1_board 0 {dvdd}
 Vhold0 hold0_board 0 0
+Vmode mode_board 0 0
 Ven en_board 0 PWL(0 0 {0.75*period} 0 {0.75*period+20n} {dvdd})
 Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 

@@ -7,6 +7,7 @@
 * burst past the first flag at edge 6, en dropped in phase 2 before edge 7
 Vhold1 hold1_board 0 {dvdd}
 Vhold0 hold0_board 0 0
+Vmode mode_board 0 0
 Ven en_board 0 PWL(0 0 {0.75*period} 0 {0.75*period+20n} {dvdd} {6.75*period} {dvdd} {6.75*period+20n} 0)
 Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 

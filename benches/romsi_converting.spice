@@ -6,9 +6,11 @@
 .param period=66.6667u
 Vclk clk_board 0 PULSE(0 {dvdd} 0 20n 20n {period/2-20n} {period})
 
-* sequencer, its controls through 2 kOhm from each deck's en_board, rst_board, hold1_board, hold0_board
+* sequencer, its controls through 2 kOhm from each deck's en_board, rst_board, mode_board,
+* hold1_board, hold0_board
 Ren en_board en 2k
+Rmode mode_board mode 2k
 Rrst rst_board rst_n 2k
 Rhold1 hold1_board holdoff1 2k
 Rhold0 hold0_board holdoff0 2k
-Xsequencer dvdd dvss clk rst_n en holdoff1 holdoff0 bias_en run valid romsi_sequencer_io
+Xsequencer dvdd dvss clk rst_n en mode holdoff1 holdoff0 bias_en run valid mode_held romsi_sequencer_io

@@ -15,6 +15,11 @@ Vvexc vexc_board 0 dc 0.9 ac 1
 Rvexc vexc_board vexc 1k
 Cvexc vexc 0 1n
 
+* resistive-sensor pin, the output impedance of the bench current reference
+* Resistive decks add the reference current and the sensor.
+Rvres_source vres 0 1G
+Cvres vres 0 10p
+
 * clock through 2 kOhm, each deck drives clk_board
 Rclk clk_board clk 2k
 
@@ -35,8 +40,8 @@ Rcf1 cf1 dvdd 2k
 Rcf0 cf0 dvdd 2k
 
 * macro
-Xmacro avdd avss dvdd dvss vref vexc clk bias_en run
-+ cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0 cf4 cf3 cf2 cf1 cf0 padtop padbot vout romsi_analog
+Xmacro avdd avss dvdd dvss vref vexc clk bias_en run mode_held
++ cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0 cf4 cf3 cf2 cf1 cf0 padtop padbot vres vout romsi_analog
 
 * sensor model and pads, values from each deck's csen, cp1 and cp2
 Csen padtop padbot {csen}

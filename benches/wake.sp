@@ -9,6 +9,7 @@
 * fourteen cycles of enable, whose first edge is edge 7 (code 0) or edge 30 (code 3).
 Vhold1 hold1_board 0 PWL(0 0 {21.25*period} 0 {21.25*period+20n} {dvdd})
 Vhold0 hold0_board 0 PWL(0 0 {21.25*period} 0 {21.25*period+20n} {dvdd})
+Vmode mode_board 0 0
 Ven en_board 0 PWL(0 0
 + {0.75*period} 0 {0.75*period+20n} {dvdd} {3.75*period} {dvdd} {3.75*period+20n} 0
 + {6.75*period} 0 {6.75*period+20n} {dvdd} {20.75*period} {dvdd} {20.75*period+20n} 0

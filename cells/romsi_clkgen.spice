@@ -1,6 +1,6 @@
 * ROMSI non-overlap clock generator
 
-.subckt romsi_clkgen dvdd dvss clk run clk1 clk1_b clk1a clk1a_b clk2 clk2_b
+.subckt romsi_clkgen dvdd dvss clk run mode clk1 clk1_b clk1a clk1a_b clk2 clk2_b excite excite_b ground
 
 * Every pfet has L=0.25 or longer, because at ff and 70 C a 0.15 um pfet leaks about 27 nA per um
 * of width, which alone would spend half of the 1 uW budget.
@@ -99,6 +99,21 @@ xdrive2_p clk2 late2_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.25 ad=0.696 a
 xdrive2_b_n clk2_b late2 dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrive2_b_p clk2_b late2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.25 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
+* drive the excitation phases
+* ground is clk1 and not mode, excite is clk2 or mode, so padtop stays at vexc in both phases of the
+* resistive mode. Each is two gates from late1 or late2, as clk1 and clk2 are, so the gap between
+* them follows the clock gap.
+xground_n_a ground late1_b dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the switch gate is under 20 fF
+xground_n_b ground mode dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xground_p_a ground_stack mode dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, twice the inverter pfet
+xground_p_b ground late1_b ground_stack dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xground_p_a
+xexcite_b_n_a excite_b late2 dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xexcite_b_n_b excite_b mode dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xexcite_b_p_a excite_stack mode dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, twice the inverter pfet
+xexcite_b_p_b excite_b late2 excite_stack dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xexcite_b_p_a
+xexcite_n excite excite_b dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the w=7 excitation gate is about 20 fF
+xexcite_p excite excite_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * wire load estimate
 Cw_request1 request1 dvss 5f
 Cw_request2 request2 dvss 5f
@@ -106,6 +121,9 @@ Cw_phase1_b phase1_b dvss 5f
 Cw_phase2_b phase2_b dvss 5f
 Cw_clk2a clk2a dvss 10f
 Cw_clk2a_b clk2a_b dvss 10f
+Cw_ground ground dvss 10f
+Cw_excite excite dvss 10f
+Cw_excite_b excite_b dvss 10f
 Cw_delay1_a delay1_a dvss 5f
 Cw_delay1_b delay1_b dvss 5f
 Cw_delay2_a delay2_a dvss 5f

@@ -26,48 +26,48 @@ table again with ``make clkgen``, which runs these commands::
    * - clk1 falling to clk2 rising, at half supply
      - at least 50, at most 200
      - ns
-     - 101.9
-     - 128
-     - 88.8
+     - 102.6
+     - 128.6
+     - 89.3
    * - clk2 falling to clk1 rising, at half supply
      - at least 50, at most 200
      - ns
-     - 102.2
-     - 128.1
-     - 88.8
+     - 102.3
+     - 128.4
+     - 88.9
    * - clk1a falling to clk1 falling, at half supply
      - at least 20, at most 200
      - ns
-     - 90.1
-     - 112.1
-     - 78.1
+     - 90.5
+     - 112.7
+     - 78.4
    * - clk1 rise, 10 to 90% with 0.5 pF
      - at most 20
      - ns
-     - 4.3707
-     - 5.5269
-     - 3.6658
+     - 4.3028
+     - 5.5276
+     - 3.579
    * - clk1 fall, 90 to 10% with 0.5 pF
      - at most 20
      - ns
-     - 2.1426
-     - 2.5877
-     - 1.9956
+     - 2.2524
+     - 2.5142
+     - 2.0322
    * - clk2 rise, 10 to 90% with 0.5 pF
      - at most 20
      - ns
-     - 4.2146
-     - 5.3939
-     - 3.5877
+     - 4.2589
+     - 5.4339
+     - 3.6012
    * - clk2 fall, 90 to 10% with 0.5 pF
      - at most 20
      - ns
-     - 2.1439
-     - 2.5641
-     - 2.0631
+     - 2.2954
+     - 2.6106
+     - 2.0654
    * - average dvdd power at 15 kHz with every output loaded
      - at most 1
      - uW
-     - 0.14291
-     - 0.12508
-     - 0.16705
+     - 0.14969
+     - 0.13087
+     - 0.17527

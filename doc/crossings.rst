@@ -32,18 +32,26 @@ run the same corners.
      - 70 C
      - low
 
-Runs with the repaired banks
-----------------------------
+Results
+-------
 
-These figures are from the schematic of the core with the repaired banks, in which every
-deselected unit of both banks has its top plate tied to vref, and with the estimated wire loads
-already removed from the core and OTA schematics. You can repeat them with::
+These figures are from the circuit in which the clock generator makes the excitation phases
+(ground, excite and excite_b), the OTA's nfet cascode gate stack holds its res_high_po drop chain,
+and romsi_cres sits on node N. Every macro bench that holds romsi_core simulates the core's layout,
+extracted with capacitance only and matched to its schematic by netgen in the same run, together
+with the schematics of the other blocks. The buffer_loop and startup benches hold no core, and the
+clkgen and ota_gain benches simulate their block's schematic alone. You can repeat the figures
+with::
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH_CORNER
     signoff sim benches/crossings.toml offset --corner CORNER --samples 0 --out build/crossings/offset_CORNER
     signoff sim benches/crossings_blocks.toml BLOCK --corner CORNER --out build/crossings/BLOCK_CORNER
 
-with BENCH one of parasitics, power and code_change, and BLOCK one of clkgen and ota_gain.
+with BENCH one of transfer, parasitics, noise, wake, powerdown, power, ota_loop, buffer_loop,
+startup, code_change, resistive and mode_change, and BLOCK one of clkgen and ota_gain. Every figure
+meets its limit at all three crossings, apart from the offset, whose limit applies at tt only (see
+below), and the stretch figure. The smallest margin is the buffer's phase margin at slow_lowcap,
+63.7 degrees against 60.
 
 .. list-table::
    :header-rows: 1
@@ -53,130 +61,41 @@ with BENCH one of parasitics, power and code_change, and BLOCK one of clkgen and
      - slow_lowcap
      - fast_highcap
      - fast_lowsupply
-   * - parasitics.shift_pct
-     - 0.2
-     - 0.105
-     - 0.105
-     - 0.088
-   * - offset.offset_mv, nominal sample
-     - -6 to 6, at tt only
-     - -79.2
-     - 70.7
-     - -79.2
-   * - power.active_uw
-     - 22
-     - 13.68
-     - 14.20
-     - 16.00
-   * - code_change.error_pct
-     - 0.1
-     - 0.0045
-     - 0.00015
-     - 0.00005
-   * - clkgen.gap12_ns
-     - 50 to 200
-     - 128.0
-     - 88.8
-     - 110.5
-   * - clkgen.gap21_ns
-     - 50 to 200
-     - 128.1
-     - 88.8
-     - 110.3
-   * - clkgen.lead_ns
-     - 20 to 200
-     - 112.1
-     - 78.1
-     - 97.6
-   * - clkgen.clk1_rise_ns
-     - 20
-     - 5.53
-     - 3.67
-     - 4.20
-   * - clkgen.clk1_fall_ns
-     - 20
-     - 2.59
-     - 2.00
-     - 2.24
-   * - clkgen.clk2_rise_ns
-     - 20
-     - 5.39
-     - 3.59
-     - 4.33
-   * - clkgen.clk2_fall_ns
-     - 20
-     - 2.56
-     - 2.06
-     - 2.24
-   * - clkgen.power_uw
-     - 1
-     - 0.125
-     - 0.167
-     - 0.129
-   * - ota_gain.a0_mid_db
-     - 80 or more
-     - 83.7
-     - 75.5, missed
-     - 80.6
-   * - ota_gain.a0_min_db
-     - 70 or more
-     - 79.6
-     - 68.6, missed
-     - 76.2
-
-The OTA misses both of its gain limits at ff, 1.9 V and 70 C with high res and cap. The gain is
-75.5 dB with the output at 0.9 V and falls to 71.2 dB at 0.5 V and 68.6 dB at 0.45 V, while the
-three signoff corners give 81.6 dB or more at 0.9 V. The high-res corner raises the drop across the
-sink degeneration resistors by about 45 mV, while the cascode gate stack that sets the sinks'
-drain voltage holds no resistor and does not follow. The sinks are then left with 92 mV across
-them against 138 mV at the fast corner, close to the edge of saturation, and their output
-resistance falls. Over the output range that the macro reaches at this crossing (0.713 to 1.228 V
-in the parasitics run) the gain stays at 74.5 dB or more, which still leaves a loop gain near
-60 dB in phase 2. The circuit has not been changed for it, and the miss stands on the pending
-list (``doc/failures/ota-gain-high-res.rst``).
-
-The offset bench holds Csen at an ideal 2 pF against the Cref bank at code 80, whose MIM units
-follow the cap corner, so at these crossings its figure is mostly the bank's corner shift and not
-the offset of the OTA and buffer. The MIM corners alone move Vout by about -80 mV at low cap and
-+70 mV at high cap. The offset limit applies at tt only, but note that each of these figures lies
-far outside it.
-
-Runs before the bank repair
----------------------------
-
-These figures are from the schematic before the bank repair, with floating top plates on the
-deselected bank units and the estimated wire loads still in the core. All but the buffer loop and
-start-up figures come from the tree in which the OTA noise was lowered (commit 4791877). At that
-time ``benches/crossings.toml`` repeated the benches of the signoff configuration, and the figures
-were made by::
-
-    signoff sim benches/crossings.toml transfer wake powerdown --corner CORNER
-    signoff sim benches/crossings.toml noise ota_loop --corner CORNER
-    signoff sim benches/crossings.toml buffer_loop startup --corner CORNER
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - ss, 1.7 V, 0 C, low res and cap
-     - ff, 1.9 V, 70 C, high res and cap
-     - ff, 1.7 V, 70 C, low res and cap
    * - transfer.inl_pct
      - 0.25
-     - 0.0037
-     - 0.0095
-     - 0.0070
+     - 0.0069
+     - 0.0077
+     - 0.0076
    * - transfer.gain_error_pct
      - -20 to 20
-     - 14.0
-     - -12.2
-     - 14.0
+     - 13.7
+     - -12.3
+     - 13.7
+   * - parasitics.shift_pct
+     - 0.2
+     - 0.117
+     - 0.121
+     - 0.125
+   * - offset.offset_mv, nominal sample
+     - -6 to 6, at tt only
+     - -78.7
+     - 70.8
+     - -78.8
+   * - noise.cin_rms_ff
+     - 2
+     - 1.42
+     - 1.45
+     - 1.60
+   * - noise.span_over_noise_db
+     - 70 or more, stretch
+     - 67.4, missed
+     - 67.2, missed
+     - 66.6, missed
    * - wake.first_error_pct
      - 0.1
      - 0.0017
      - 0
-     - 0
+     - 0.0017
    * - wake.flag_clock
      - 8
      - 7
@@ -184,21 +103,21 @@ were made by::
      - 7
    * - powerdown.iavdd_na
      - 200
-     - 0.36
-     - 0.95
-     - 0.70
-   * - noise.cin_rms_ff
-     - 2
-     - 1.43
-     - 1.47
-     - 1.63
+     - 0.39
+     - 1.00
+     - 0.74
+   * - power.active_uw
+     - 22
+     - 13.66
+     - 14.32
+     - 16.09
    * - ota_loop.pm_deg
-     - 60
-     - 83.6
-     - 86.8
-     - 85.8
+     - 60 or more
+     - 83.3
+     - 86.3
+     - 85.1
    * - buffer_loop.pm_deg
-     - 60
+     - 60 or more
      - 63.7
      - 84.3
      - 70.6
@@ -207,7 +126,128 @@ were made by::
      - 10.7
      - 8.5
      - 9.3
+   * - code_change.error_pct
+     - 0.1
+     - 0.0038
+     - 0.0006
+     - 0.0019
+   * - resistive.inl_pct
+     - 0.25
+     - 0.0082
+     - 0.0063
+     - 0.0065
+   * - resistive.gain_error_pct
+     - -20 to 20
+     - -0.53
+     - -0.60
+     - -0.54
+   * - resistive.recovery_error_pct
+     - 1, at tt only
+     - 0.42
+     - 0.46
+     - 0.43
+   * - mode_change.first_error_pct
+     - 0.1
+     - 0.0017
+     - 0
+     - 0.0017
 
-The buffer loop and start-up benches contain no OTA, so their figures, taken before the OTA's
-noise was lowered, still stand. The stretch figure, span over noise at Cp1 = 0, was 67.4, 67.2 and 66.6 dB, short of
-70 dB. These benches have not been run at the crossings with the repaired banks.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_lowcap
+     - fast_highcap
+     - fast_lowsupply
+   * - clkgen.gap12_ns
+     - 50 to 200
+     - 128.6
+     - 89.3
+     - 111.3
+   * - clkgen.gap21_ns
+     - 50 to 200
+     - 128.4
+     - 88.9
+     - 110.8
+   * - clkgen.lead_ns
+     - 20 to 200
+     - 112.7
+     - 78.4
+     - 97.6
+   * - clkgen.clk1_rise_ns
+     - 20
+     - 5.53
+     - 3.58
+     - 4.29
+   * - clkgen.clk1_fall_ns
+     - 20
+     - 2.51
+     - 2.03
+     - 2.27
+   * - clkgen.clk2_rise_ns
+     - 20
+     - 5.43
+     - 3.60
+     - 4.20
+   * - clkgen.clk2_fall_ns
+     - 20
+     - 2.61
+     - 2.07
+     - 2.19
+   * - clkgen.power_uw
+     - 1
+     - 0.131
+     - 0.175
+     - 0.135
+   * - ota_gain.a0_mid_db
+     - 80 or more
+     - 84.1
+     - 83.8
+     - 82.2
+   * - ota_gain.a0_min_db
+     - 70 or more
+     - 79.8
+     - 73.6
+     - 76.9
+
+The stretch figure, span over noise at Cp1 = 0, stays between 66.6 and 67.4 dB, short of 70 dB at
+every crossing. It gates nothing.
+
+OTA gain
+--------
+
+The OTA gain at fast_highcap missed both of its limits before the drop chain was added to the nfet
+cascode gate stack, with 75.5 dB at 0.9 V and 68.6 dB at 0.45 V. With the chain it gives 83.8 and
+73.6 dB. The lowest gain over the output range is still at out = 0.45 V, where the chain leaves the
+nfet cascode about 0.11 V. ``doc/ota_gain.rst`` gives the gain at every corner, and
+``doc/failures/ota-gain-high-res.rst`` the cause of the miss and its fix.
+
+Clock generator with mode high
+------------------------------
+
+The clkgen bench holds mode low. The resistive-mode phases were checked once at slow, with a copy of
+``benches/clkgen.sp`` whose mode source sits at dvdd and which measures the extremes of ground,
+excite and excite_b from 30 to 170 us, run through a small configuration that lists it.
+Through both phases of two clock cycles ground stayed below 1.2 mV, excite at 1.700 V and excite_b
+below 0.3 mV, while clk1 and clk2 still swung from 0 to 1.70 V. The same copy with mode low gave
+ground up to 1.73 V and excite down to 0 V, so its measures see the toggling outputs. The copies
+are not kept, and this check has not been run at the crossings.
+
+Resistive mode
+--------------
+
+The resistive bench at 15 kHz puts its end samples within 3 mV of their ideal 0.6 and 1.2 V at every
+crossing (0.6025 to 1.1993 V), and its gain error stays between -0.60 and -0.53%. The mode-change
+bench flags its first resistive sample at edge 4 (hold-off code 0) at every crossing, and the
+capacitive burst ahead of it converts to 0.821 V at low cap and 0.971 V at high cap. The 1 kHz
+resistive sweep up to 1.3 MOhm has not been run at the crossings.
+
+Offset at the crossings
+-----------------------
+
+The offset bench holds Csen at an ideal 2 pF against the Cref bank at code 80, whose MIM units
+follow the cap corner, so at these crossings its figure is mostly the bank's corner shift and not
+the offset of the OTA and buffer. The MIM corners alone move Vout by about -80 mV at low cap and
++70 mV at high cap. The offset limit applies at tt only, but note that each of these figures lies
+far outside it.

@@ -90,7 +90,9 @@ hand. The last finding came from reading the first netlists against the drawn-co
        Vout (11% of span) while valid stays high.
      - serious
      - mode changes only while en is low, and the hold-off of at least two cycles lets vres settle.
-     - Not covered yet. The resistive mode is not built, and its mode-change bench with it.
+       The sequencer takes mode at the edge that wakes the bias and holds it until power-down, so a
+       change while converting waits for the next wake-up.
+     - ``mode_change`` bench, every corner, and the mode checks of the ``logic`` bench
    * - Once romsi_core is extracted as one flat netlist, the OTA loop of phase 1 (out, Sfb, g, inn)
        lies wholly inside it, so no loop-gain probe can be placed, and the schematic fallback has no
        wire loads.
@@ -104,7 +106,8 @@ hand. The last finding came from reading the first netlists against the drawn-co
      - The signoff bench runs at 15 kHz with Iref = 10 uA and Rsen from 50 to 130 kOhm, which covers the
        same vres range through the same Cres and Cf. The 1 kHz sweep up to 1.3 MOhm becomes a make
        target with recorded results.
-     - Not covered yet. The resistive mode is not built.
+     - ``resistive`` bench in signoff, every corner, and ``make resistive-sweep``, recorded in
+       ``doc/resistive_sweep.rst``
    * - Ccds had its bottom plates (met3, the larger parasitic, facing the substrate) on g, the OTA
        input, which floats in phase 2. Substrate noise and the bottom-plate capacitance then sit on the
        high-impedance node, and the kit's MIM model shows neither.
@@ -112,3 +115,48 @@ hand. The last finding came from reading the first netlists against the drawn-co
      - Bottom plates on N, which Sbp and the loop hold and which already carries Cp1, and top plates
        on g. The schematic names the top plate first, as the drawing has it.
      - LVS of the drawn core, and the extracted core in every bench that holds it
+
+Resistive mode against the built circuit
+----------------------------------------
+
+Once the drawn core, the bank ties and the model were built, the resistive mode was worked through
+the landed netlists by hand in the same way, and nothing was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 2 pF electrode left on the pads in resistive mode, Cref 0, Cf 15, tt, 15 kHz. A toggling
+       padtop still puts Csen x 0.9 V on N each cycle and moves Vout by about 0.45 V, so vres = 0.5 V
+       reads 0.15 V and every vres under 0.9 V falls below the 0.45 V floor of the OTA and buffer.
+       Cancelling it with Cref 80 leaves 22.5 mV of Vout for every 100 fF of proximity, and holding
+       padtop at avss lets the 10 nS shunt draw 9 nA from N for all of phase 2 (75 mV).
+     - serious
+     - While mode is high padtop is held at vexc in both phases. The excitation switches take their
+       own phases from the clock generator (excite is clk2 or mode, ground is clk1 and not mode),
+       which enter the core on ports of their own. The electrode then only raises the noise gain from
+       4.25 to 4.75, and Cp2 draws no excitation power.
+     - ``resistive`` bench with a 2 pF electrode and its shunt on the pads, every corner
+   * - A Cres path with its bottom-plate phases swapped gives Vout from 1.2 down to 0.6 V with the
+       INL of the right circuit, and a mode that never reaches the select switch leaves Vout near vref
+       at every Rsen with an INL near zero. Neither moves a row that judges only the INL.
+     - serious
+     - The resistive bench prints a signed gain error against Cres x Iref / Cf and the distance of
+       either end sample from its ideal value (0.6 V at 50 kOhm, 1.2 V at 130 kOhm), which a row
+       holds to 25% of span. The distance is a figure and does not stop the bench, because a bench
+       that stops leaves the gain row of a planted fault with no value to judge.
+     - ``resistive`` bench with its gain and end rows, and the planted fault ``fault_cres`` with
+       the phases swapped
+   * - A 1 kHz sweep built like the transfer bench samples edges 8 to 29, about 29 ms and 90 CPU
+       minutes a corner, and a mode-change bench at 1 kHz would take about 10 ms, 30 CPU minutes a
+       corner, and fill the signoff run alone.
+     - minor
+     - The 1 kHz make target steps Rsen in phase 2 and takes one cycle a value, about 15 ms a corner.
+       The mode-change bench runs at 15 kHz with Rsen = 130 kOhm, about 1.3 ms, where the two-cycle
+       hold-off is still 79 time constants of vres.
+     - ``make resistive-sweep``, recorded in ``doc/resistive_sweep.rst``, and the ``mode_change``
+       bench in signoff

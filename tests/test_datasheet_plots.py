@@ -56,6 +56,56 @@ def test_transfer_samples_missing():
         plots.read_samples(case("plots_no_such_file.txt"))
 
 
+# resistive samples
+
+def resistive_case(name):
+    return os.path.join(case(name), "resistive", "tt", "spec", "resistive", "tt", "resistive_samples.txt")
+
+
+def test_resistive_samples_and_figures():
+    # a 3 mV bump at the middle of five points leaves -0.1, -0.1, 0.4, -0.1, -0.1 % of span
+    rsen, vout = plots.read_resistive_samples(resistive_case("plots_resistive"))
+    assert rsen == pytest.approx([50e3, 70e3, 90e3, 110e3, 130e3])
+    assert vout[2] == pytest.approx(0.903)
+    assert plots.inl_residue(rsen, vout) == pytest.approx([-0.1, -0.1, 0.4, -0.1, -0.1], abs=1e-9)
+    figures = plots.resistive_figures(rsen, vout)
+    assert figures["inl_pct"] == pytest.approx(0.4, abs=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+    # 3 mV at Cf / Cres = 4/3 and 10 uA is 400 Ohm, 0.5% of the 80 kOhm range
+    assert figures["recovery_error_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_resistive_slope_in_either_order():
+    rsen, vout = plots.read_resistive_samples(resistive_case("plots_resistive"))
+    steeper = 0.9 + 1.2 * (vout - 0.9)
+    assert plots.resistive_figures(rsen, steeper)["gain_error_pct"] == pytest.approx(20, abs=1e-6)
+    assert plots.resistive_figures(rsen[::-1], steeper[::-1])["gain_error_pct"] == pytest.approx(20, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("plots_resistive_garbled.txt", "expected 3 numbers"),
+    ("plots_resistive_not_valid.txt", "valid was low"),
+    ("plots_resistive_falling.txt", "must be positive and rise"),
+    ("plots_no_such_resistive.txt", "no file"),
+])
+def test_resistive_samples_refused(name, message):
+    with pytest.raises(plots.PlotError, match=message):
+        plots.read_resistive_samples(case(name))
+
+
+def test_resistive_command_refuses_an_inverted_sweep(tmp_path):
+    result = run_script("resistive", case("plots_resistive_inverted"), "--doc", str(tmp_path))
+    assert result.returncode == 1
+    assert "25% of span" in result.stderr
+    assert not (tmp_path / "resistive.png").exists()
+
+
+def test_resistive_command_without_a_run(tmp_path):
+    result = run_script("resistive", str(tmp_path / "none"), "--doc", str(tmp_path))
+    assert result.returncode == 1
+    assert "no file" in result.stderr
+
+
 # noise spectra
 
 def test_noise_referred_to_the_output():

@@ -210,3 +210,105 @@ def test_recover_cli_prints_a_table(tmp_path):
     assert lines[0].split()[0] == "Csen"
     assert lines[1].split()[:3] == ["0.7000", "1.19250", "0.7000"]
     assert "csen_error_ff = " in run.stdout
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+RSEN = [50e3 + index * 80e3 / 7 for index in range(8)]
+
+
+def resistive_vout(rsen, iref=10e-6, cf=4e-12):
+    return 0.9 - 3e-12 * (0.9 - rsen * iref) / cf
+
+
+def run_resistive(*arguments):
+    return subprocess.run([sys.executable, SCRIPT, "resistive"] + list(arguments),
+                          capture_output=True, text=True)
+
+
+def test_resistive_ideal_line_from_a_file():
+    figures = measure.resistive(measure.read_rows(os.path.join(CASES, "resistive_ideal.txt"), 3))
+    assert figures["inl_pct"] < 1e-4
+    assert abs(figures["gain_error_pct"]) < 1e-4
+    assert figures["recovery_error_pct"] < 1e-4
+
+
+def test_resistive_bow_gives_known_inl():
+    # a 3 mV parabola over the sweep, whose best-fit residual is 1.714 mV at the ends
+    figures = measure.resistive(measure.read_rows(os.path.join(CASES, "resistive_bow.txt"), 3))
+    assert figures["inl_pct"] == pytest.approx(0.28572, rel=1e-3)
+    assert abs(figures["gain_error_pct"]) < 1e-3
+
+
+def test_resistive_gain_error_sign_and_size():
+    steeper = [[r, 0.9 + 1.1 * (resistive_vout(r) - 0.9), 1] for r in RSEN]
+    assert measure.resistive(steeper)["gain_error_pct"] == pytest.approx(10, abs=1e-6)
+    flatter = [[r, 0.9 + 0.9 * (resistive_vout(r) - 0.9), 1] for r in RSEN]
+    assert measure.resistive(flatter)["gain_error_pct"] == pytest.approx(-10, abs=1e-6)
+
+
+def test_resistive_recovery_error_picks_the_worst_in_either_order():
+    # 1.5 mV at Cf / Cres = 4/3 and Iref = 10 uA is 200 Ohm, 0.25% of the 80 kOhm range
+    rows = [[r, resistive_vout(r), 1] for r in RSEN]
+    rows[2][1] += 1.5e-3
+    rows[5][1] -= 0.6e-3
+    for order in (rows, list(reversed(rows))):
+        assert measure.resistive(order)["recovery_error_pct"] == pytest.approx(0.25, rel=1e-6)
+
+
+def printed(run):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in run.stdout.splitlines()}
+
+
+def test_resistive_inverted_path_fails_gain_and_ends():
+    # the inverted line has a clean INL, so only the gain and the ends give it away
+    run = run_resistive(os.path.join(CASES, "resistive_inverted.txt"))
+    assert run.returncode == 0
+    figures = printed(run)
+    assert figures["inl_pct"] < 1e-3
+    assert figures["gain_error_pct"] == pytest.approx(-200, abs=1e-3)
+    assert figures["end_error_pct"] == pytest.approx(100, abs=1e-3)
+
+
+def test_resistive_dead_path_fails_gain_and_ends():
+    # Vout stuck at vref is 0.3 V from both ends
+    figures = printed(run_resistive(os.path.join(CASES, "resistive_dead.txt")))
+    assert figures["gain_error_pct"] == pytest.approx(-100, abs=1e-3)
+    assert figures["end_error_pct"] == pytest.approx(50, abs=1e-3)
+
+
+def test_resistive_end_error_picks_the_worse_end_in_either_order():
+    run = run_resistive(os.path.join(CASES, "resistive_end_off.txt"))
+    assert printed(run)["end_error_pct"] > 25
+    rows = [[r, resistive_vout(r), 1] for r in RSEN]
+    rows[0][1] += 0.14
+    rows[-1][1] -= 0.03
+    for order in (rows, list(reversed(rows))):
+        assert measure.resistive(order)["end_error_pct"] == pytest.approx(0.14 / 0.6 * 100, rel=1e-6)
+
+
+def test_resistive_refuses_a_sample_without_valid():
+    rows = [[r, resistive_vout(r), 1] for r in RSEN]
+    rows[6][2] = 0
+    with pytest.raises(measure.MeasureError):
+        measure.resistive(rows)
+
+
+def test_resistive_missing_and_garbled_files_fail(tmp_path):
+    for path in (str(tmp_path / "none.txt"), os.path.join(CASES, "resistive_garbled.txt")):
+        run = run_resistive(path)
+        assert run.returncode != 0
+        assert "=" not in run.stdout
+
+
+def test_resistive_cli_at_one_microampere():
+    path = os.path.join(CASES, "resistive_sweep_gain.txt")
+    run = run_resistive(path, "1e-6")
+    assert run.returncode == 0, run.stderr
+    values = {name: float(value) for name, value in (line.split(" = ") for line in run.stdout.splitlines())}
+    assert values["gain_error_pct"] == pytest.approx(5, rel=1e-4)
+    assert values["recovery_error_pct"] == pytest.approx(2.5, rel=1e-4)
+    assert values["inl_pct"] < 1e-4
+    # read at the 10 uA default, the same samples lie far from their ideal ends
+    assert printed(run_resistive(path))["end_error_pct"] > 25
+    assert run_resistive(path, "ten").returncode != 0
+    assert run_resistive(path, "-1e-6").returncode != 0

@@ -18,6 +18,10 @@ VREF = measure.VREF
 VEXC = measure.VEXC
 CREF = measure.CREF_NOMINAL
 CF = measure.CF_NOMINAL
+CRES = measure.CRES_NOMINAL
+
+# resistive bench conditions
+IREF = 10e-6
 
 # noise bench conditions at Cp1 = 10 pF, as its post command gives them
 NOISE_GAIN = 4.5
@@ -51,16 +55,26 @@ def read_lines(path):
         return handle.read().splitlines()
 
 
-def read_samples(path):
-    """Csen (F) and Vout (V) of a transfer_samples.txt."""
+def read_sweep(path, kind, name):
+    """Swept value and Vout (V) of a samples file, all valid, positive and rising."""
     rows = parse_numbers(read_lines(path), path, 3)
     if len(rows) < 3:
-        raise PlotError(f"{shown(path)}: a transfer sweep needs at least three samples")
+        raise PlotError(f"{shown(path)}: a {kind} sweep needs at least three samples")
     if numpy.any(rows[:, 2] < 0.5):
         raise PlotError(f"{shown(path)}: a sample was taken while valid was low")
-    if numpy.any(numpy.diff(rows[:, 0]) <= 0):
-        raise PlotError(f"{shown(path)}: Csen must rise from sample to sample")
+    if rows[0, 0] <= 0 or numpy.any(numpy.diff(rows[:, 0]) <= 0):
+        raise PlotError(f"{shown(path)}: {name} must be positive and rise from sample to sample")
     return rows[:, 0], rows[:, 1]
+
+
+def read_samples(path):
+    """Csen (F) and Vout (V) of a transfer_samples.txt."""
+    return read_sweep(path, "transfer", "Csen")
+
+
+def read_resistive_samples(path):
+    """Rsen (Ohm) and Vout (V) of a resistive_samples.txt."""
+    return read_sweep(path, "resistive", "Rsen")
 
 
 def read_spectrum(path):
@@ -125,6 +139,18 @@ def inl_residue(csen, vout):
 
 def worst_inl(csen, vout):
     return float(numpy.max(numpy.abs(inl_residue(csen, vout))))
+
+
+def resistive_figures(rsen, vout, iref=IREF):
+    """INL, gain error and recovery error of a resistive sweep, as the resistive bench gives them."""
+    rows = [[r, v, 1.0] for r, v in zip(rsen, vout)]
+    figures = measure.resistive(rows, iref)
+
+    # refuse a dead or inverted Cres path, which the bench reports as a figure
+    if figures["end_error_pct"] > 25:
+        raise PlotError(f"an end sample lies {figures['end_error_pct']:.3g}% of span from its ideal, "
+                        "more than 25% of span")
+    return figures
 
 
 def output_noise(phase1, phase2, gain=NOISE_GAIN):
@@ -234,6 +260,10 @@ def transfer_path(runs, corner):
 
 def noise_path(runs, name):
     return os.path.join(runs, "noise", "tt", "spec", "noise", "tt", name)
+
+
+def resistive_path(runs):
+    return os.path.join(runs, "resistive", "tt", "spec", "resistive", "tt", "resistive_samples.txt")
 
 
 def wakeup_path(runs):
@@ -351,6 +381,45 @@ def plot_wakeup(runs, output):
          f"signoff sim benches/datasheet.toml curve_wakeup --corner tt --out {shown(os.path.join(runs, 'wakeup', 'tt'))}")
 
 
+def plot_resistive(runs, output):
+    path = resistive_path(runs)
+    print(f"reading {shown(path)}")
+    rsen, vout = read_resistive_samples(path)
+    figures = resistive_figures(rsen, vout)
+    print(f"  Vout {vout.min():.3f} to {vout.max():.3f} V, INL {figures['inl_pct']:.4f}% of span, "
+          f"gain error {figures['gain_error_pct']:+.2f}%, recovery {figures['recovery_error_pct']:.3f}% of range")
+
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+
+    # draw Vout against Rsen with the ideal line
+    upper.plot(rsen * 1e-3, vout, "o-", markersize=3, color=COLORS["tt"],
+               label=f"tt, INL {figures['inl_pct']:.4f}%, gain error {figures['gain_error_pct']:+.2f}%")
+    ends = numpy.array([rsen[0], rsen[-1]])
+    upper.plot(ends * 1e-3, measure.resistive_vout(ends, IREF), "--", color="black", linewidth=0.8,
+               label="ideal, Cres 3 pF", zorder=3)
+    upper.set_ylabel("Vout (V)")
+    upper.set_title(f"Resistive transfer, Iref {IREF * 1e6:g} uA, Cref code 0, Cf code 15 (4 pF)\n"
+                    "15 kHz, 2 pF electrode on the pads, extracted core")
+    upper.legend(loc="upper left")
+
+    # show vres on the top axis
+    top = upper.secondary_xaxis("top", functions=(lambda value: value * IREF * 1e3,
+                                                  lambda value: value / (IREF * 1e3)))
+    top.set_xlabel("vres (V)")
+
+    # draw the residue from the best-fit line
+    lower.plot(rsen * 1e-3, inl_residue(rsen, vout), "o-", markersize=3, color=COLORS["tt"])
+    lower.axhline(0, color="gray", linewidth=0.8)
+    lower.set_ylabel("INL (% of 0.6 V)")
+    lower.set_xlabel("Rsen (kOhm)")
+    figure.align_ylabels()
+    figure.tight_layout()
+    save(plt, figure, output,
+         f"signoff sim signoff/romsi.toml resistive --corner tt --out {shown(os.path.join(runs, 'resistive', 'tt'))}")
+
+
 # command line
 
 def main(argv):
@@ -359,6 +428,9 @@ def main(argv):
     plots = commands.add_parser("plots", help="write the datasheet PNGs from the plot runs")
     plots.add_argument("runs", nargs="?", default=os.path.join(ROOT, "build", "plots"))
     plots.add_argument("--doc", default=os.path.join(ROOT, "doc"), help="folder for the PNGs")
+    resistive = commands.add_parser("resistive", help="write only the resistive transfer PNG")
+    resistive.add_argument("runs", nargs="?", default=os.path.join(ROOT, "build", "plots"))
+    resistive.add_argument("--doc", default=os.path.join(ROOT, "doc"), help="folder for the PNG")
     table = commands.add_parser("clkgen-table", help="print doc/clkgen.rst from the clkgen runs")
     table.add_argument("runs")
     table.add_argument("corners", nargs="*", default=CORNERS)
@@ -368,12 +440,16 @@ def main(argv):
     if arguments.command == "clkgen-table":
         sys.stdout.write(clkgen_table(arguments.runs, arguments.corners))
         return
-    # draw the three plots
     if not os.path.isdir(arguments.doc):
         raise PlotError(f"no folder {shown(arguments.doc)} for the plots")
+    if arguments.command == "resistive":
+        plot_resistive(arguments.runs, os.path.join(arguments.doc, "resistive.png"))
+        return
+    # draw the four plots
     plot_transfer(arguments.runs, os.path.join(arguments.doc, "transfer.png"))
     plot_noise(arguments.runs, os.path.join(arguments.doc, "noise.png"))
     plot_wakeup(arguments.runs, os.path.join(arguments.doc, "wakeup.png"))
+    plot_resistive(arguments.runs, os.path.join(arguments.doc, "resistive.png"))
 
 
 if __name__ == "__main__":

@@ -135,11 +135,13 @@ from ngspice sweeps. The datasheet is `doc/datasheet.rst`.
 | clk | dvdd | input | 15 kHz, high in phase 1 (reset), low in phase 2 (amplify) |
 | rst_n | dvdd | input | asynchronous reset of the sequencer, active low |
 | en | dvdd | input | synchronous to clk, high to convert, low for power-down |
+| mode | dvdd | input | high for the resistive-sensor mode, taken when the bias wakes and held until power-down |
 | holdoff[1:0] | dvdd | input | hold-off of holdoff + 2 cycles after the bias is enabled |
 | cref[7:0] | dvdd | input | Cref = code x 25 fF, code 80 is 2.000 pF |
 | cf[4:0] | dvdd | input | Cf = (code + 1) x 250 fF, code 15 is 4.000 pF |
 | padtop | analog | output | excitation side of the sensor |
 | padbot | analog | input | sensing side of the sensor, node N |
+| vres | analog | input | resistive sensor, driven by your reference current, 0.5 to 1.3 V |
 | vout | analog | output | result, valid at the rising clock edge that ends phase 2 |
 | valid | dvdd | output | high from the first valid sample until en falls |
 
