@@ -159,7 +159,7 @@ never limits the clock. The clock rate of the macro itself is 15 kHz.
 
 The wake-up above is a transistor-level run at tt with the extracted core, hold-off code 2 and
 Csen = 0.7 pF (``signoff sim benches/datasheet.toml curve_wakeup --corner tt``). The avdd current is
-plotted from a run with gear integration. It is 0.33 nA in power-down and 6.9 uA while converting,
+plotted from a run with gear integration. It is 0.34 nA in power-down and 6.9 uA while converting,
 with a spike at each clock edge that the plot clips.
 
 Recovering Csen and choosing codes
@@ -177,7 +177,7 @@ so that the whole range keeps Vout between 0.6 and 1.2 V, that is Cf at least
 which leaves margin for the spread of the MIM capacitors over the corners. Because the bank units
 move with process, the slope of Vout against Csen spreads by about -12% to +14% over the corners,
 so calibrate the gain once against a known capacitance where the absolute value matters. At tt the
-nominal equation recovers Csen within 12.5 fF over the 0.7 to 3.3 pF sweep.
+nominal equation recovers Csen within 13.8 fF over the 0.7 to 3.3 pF sweep.
 
 .. image:: transfer.png
    :width: 100%
@@ -252,20 +252,20 @@ and "model" the real-number model.
      - Conditions and source
    * - Vout at Csen = 3.3 pF
      - 0.489
-     - 0.610
+     - 0.611
      - 0.714
      - V
      - extracted, ``transfer``
    * - Vout at Csen = 0.7 pF
      - 1.154
-     - 1.192
+     - 1.193
      - 1.227
      - V
      - extracted, ``transfer``
    * - Nonlinearity (INL)
-     - 0.0052
-     - 0.0096
-     - 0.0099
+     - 0.0059
+     - 0.0080
+     - 0.0085
      - % of span
      - best-fit line over eight Csen values from 0.7 to 3.3 pF, extracted, ``transfer``
    * - Gain error
@@ -276,20 +276,20 @@ and "model" the real-number model.
      - slope against 0.9 V / Cf, extracted, ``transfer``
    * - Csen recovery error
      -
-     - 12.5
+     - 13.8
      -
      - fF
      - nominal equation at tt only, extracted, ``transfer``
    * - Parasitic shift
-     - 0.098
-     - 0.098
-     - 0.121
+     - 0.109
+     - 0.112
+     - 0.137
      - % of span
      - Cp1 from 0 to 10 pF and Cp2 from 0 to 50 pF, Csen 0.7 and 3.3 pF, extracted, ``parasitics``
    * - Offset, Vout - Vref at Csen = Cref
-     - -0.26
-     - 1.46
-     - 3.19
+     - -0.53
+     - 1.49
+     - 3.52
      - mV
      - mean and mean -3 and +3 sigma of 20 mismatch samples at tt, untrimmed, extracted,
        ``offset``
@@ -307,8 +307,8 @@ and "model" the real-number model.
      - Cp1 = 0, estimate from .noise, extracted, ``noise``
    * - First flagged sample error
      - 0.0017
-     - 0.0017
-     - 0.0067
+     - 0.0050
+     - 0.0050
      - % of span
      - against the settled value, Csen 0.7 pF, hold-off codes 0 and 3, extracted, ``wake``
    * - First flagged edge at hold-off code 3
@@ -318,28 +318,54 @@ and "model" the real-number model.
      - edge
      - extracted, ``wake``
    * - Error after a code change
-     - 0
-     - 0
-     - 0.0047
+     - 0.0002
+     - 0.0020
+     - 0.0031
      - % of span
      - first sample after a change while clk is high, 2 us before it falls, extracted,
        ``code_change``
+   * - Resistive nonlinearity (INL)
+     - 0.0039
+     - 0.0074
+     - 0.0084
+     - % of span
+     - mode high, eight Rsen values from 50 to 130 kOhm at Iref = 10 uA, Cref 0, Cf 15, extracted,
+       ``resistive``
+   * - Resistive gain error
+     - -0.60
+     - -0.53
+     - -0.53
+     - %
+     - slope against Cres x Iref / Cf, extracted, ``resistive``
+   * - Rsen recovery error
+     -
+     - 0.42
+     -
+     - % of 80 kOhm
+     - nominal equation at tt only, extracted, ``resistive``
+   * - First sample after a mode change
+     - 0
+     - 0.0017
+     - 0.0017
+     - % of span
+     - resistive wake-up at 130 kOhm after a capacitive burst, hold-off code 0, extracted,
+       ``mode_change``
    * - Active power
      -
-     - 13.07
+     - 13.08
      -
      - uW
      - every supply and reference, tt only, extracted, ``power``
    * - Power-down current on avdd
-     - 0.27
-     - 0.51
-     - 1.00
+     - 0.28
+     - 0.52
+     - 1.01
      - nA
      - clock running, extracted, ``powerdown``
    * - OTA phase margin
-     - 84.8
-     - 85.5
-     - 85.5
+     - 84.9
+     - 85.6
+     - 85.6
      - deg
      - worst of both phases and Cp1 of 0 and 10 pF, extracted, ``ota_loop``
    * - Buffer phase margin
@@ -356,13 +382,20 @@ and "model" the real-number model.
      - to 90% of the final current, schematic, ``startup``
    * - Model against transistors
      -
-     - 0.086
-     - 0.181
+     - 0.088
+     - 0.180
      - mV
-     - largest difference over the eight-point sweep, tt and slow only, model and extracted,
+     - largest difference over the eight-point Csen sweep, tt and slow only, model and extracted,
+       ``model``
+   * - Model against transistors, resistive
+     -
+     - 0.165
+     - 0.264
+     - mV
+     - largest difference over the eight-point Rsen sweep, tt and slow only, model and extracted,
        ``model``
    * - Sequencer setup slack
-     - 12.49
+     - 12.59
      -
      -
      - ns
@@ -389,15 +422,23 @@ Real-number model
 
 ``model/romsi.sv`` is a real-number SystemVerilog model of the macro for chip-level simulation in
 Icarus. It contains the sequencer RTL unchanged and takes the digital pins, the supply and
-reference voltages as real values, and the sensor as real values (Csen, Gs, Cp1, Cp2). The model
-bench takes its parameters from block runs at the same corner and compares the model with the
-transistors over the Csen sweep, where they differ by at most 0.086 mV at tt and 0.181 mV at slow.
+reference voltages as real values, and the sensor as real values (Csen, Gs, Cp1, Cp2, and vres in
+resistive mode). The model bench takes its parameters, Cres among them, from block runs at the
+same corner and compares the model with the transistors over the Csen sweep, where they differ by
+at most 0.088 mV at tt and 0.180 mV at slow, and over the Rsen sweep of the resistive mode, where
+they differ by at most 0.165 mV at tt and 0.264 mV at slow.
 ``model/README.md`` gives its equations and parameters. Print Vout and the recovered Csen for your
 own codes with the parameters extracted at tt (``model/romsi_tt.params``) with
 
 .. code-block:: text
 
     make model CSEN=1.5p CREF=80 CF=15
+
+and, in resistive mode, Vout and the recovered vres with
+
+.. code-block:: text
+
+    make model MODE=1 VRES="0.5 1.3" CREF=0 CF=15
 
 What was not run
 ----------------

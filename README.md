@@ -29,56 +29,66 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 
 ## Results
 
-Figures from one `.ci/run` of this tree on a clean clone with an empty HOME, which ran
-`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 919 s. Every bench that
-holds the core simulates the extraction of the drawn romsi_core (capacitance only), with the other
-blocks from their schematics, with junction areas and estimated wire loads. `buffer_loop` and
+Figures from one `.ci/run` of commit 9f4da20 on a clean clone with an empty HOME, which ran
+`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 1225 s. Every bench
+that holds the core simulates the extraction of the drawn romsi_core (capacitance only), with the
+other blocks from their schematics, with junction areas and estimated wire loads. `buffer_loop` and
 `startup` hold no core and are schematic alone. The worst figure is taken over tt (1.8 V, 27 C),
 slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap), except where a
 row names one corner.
 
 | row | worst figure | where | limit | status | from |
 |---|---|---|---|---|---|
-| inl | 0.0099 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
-| inl (romsi_core configuration) | 0.0094 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
-| parasitic_shift | 0.121 % of span | fast | at most 0.2 | met | extracted core, `parasitics` |
-| offset | 3.19 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted core, `offset` |
+| inl | 0.0085 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
+| inl (romsi_core configuration) | 0.0085 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
+| parasitic_shift | 0.137 % of span | fast | at most 0.2 | met | extracted core, `parasitics` |
+| offset | 3.52 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted core, `offset` |
 | noise | 1.62 fF rms (estimate from .noise) | fast | at most 2 | met | extracted core, `noise` |
-| wake_error | 0.0067 % of span | fast | at most 0.1 | met | extracted core, `wake` |
+| wake_error | 0.005 % of span | tt | at most 0.1 | met | extracted core, `wake` |
 | wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | extracted core, `wake` |
-| powerdown_current | 1.00 nA | fast | at most 200 | met | extracted core, `powerdown` |
-| active_power | 13.07 uW | tt | at most 22 | met | extracted core, `power` |
-| function_typical | 12.5 fF | tt | at most 26 | met | extracted core, `transfer` |
-| function_gain | 13.69 % | fast | within +/-20 | met | extracted core, `transfer` |
-| ota_stability | 84.8 deg | slow | at least 60 | met | extracted core, `ota_loop` |
+| powerdown_current | 1.01 nA | fast | at most 200 | met | extracted core, `powerdown` |
+| active_power | 13.08 uW | tt | at most 22 | met | extracted core, `power` |
+| function_typical | 13.8 fF | tt | at most 26 | met | extracted core, `transfer` |
+| function_gain | 13.70 % | fast | within +/-20 | met | extracted core, `transfer` |
+| ota_stability | 84.9 deg | slow | at least 60 | met | extracted core, `ota_loop` |
 | buffer_stability | 70.7 deg | fast | at least 60 | met | schematic, `buffer_loop` |
 | bias_startup | 10.7 us | slow | at most 100 | met | schematic, `startup` |
-| code_change (own row) | 0.0047 % of span | slow | at most 0.1 | met | extracted core, `code_change` |
+| code_change (own row) | 0.0031 % of span | slow | at most 0.1 | met | extracted core, `code_change` |
+| resistive_inl (own row) | 0.0084 % of span | slow | at most 0.25 | met | extracted core, `resistive` |
+| resistive_gain (own row) | -0.60 % | slow | within +/-20 | met | extracted core, `resistive` |
+| resistive_ends (own row) | 0.48 % of span | fast | at most 25 | met | extracted core, `resistive` |
+| resistive_recovery (own row) | 0.42 % of the 80 kOhm range | tt | at most 1 | met | extracted core, `resistive` |
+| mode_change (own row) | 0.0017 % of span | tt, slow | at most 0.1 | met | extracted core, `mode_change` |
 | span_over_noise (stretch) | 66.5 dB (estimate from .noise) | fast | at least 70 | missed, gates nothing | extracted core, `noise` |
-| model_agreement | 0.181 mV | slow | at most 2 | met | model against extracted core, `model` (tt and slow) |
+| model_agreement | 0.180 mV | slow | at most 2 | met | model against extracted core, `model` (tt and slow) |
+| model_resistive_agreement (own row) | 0.264 mV | slow | at most 2 | met | model against extracted core, `model` (tt and slow) |
 | logic_failures | 0 failures | Icarus | at most 0 | met | model with the sequencer RTL, `logic` |
-| logic_checks | 53 checks | Icarus | at least 10 | met | model with the sequencer RTL, `logic` |
+| logic_checks | 91 checks | Icarus | at least 10 | met | model with the sequencer RTL, `logic` |
 | logic_reset_unknowns | 0 outputs | Icarus | at most 0 | met | model and sequencer RTL, `logic` |
 | flow_violations | 0 | routed | at most 0 | met | stock flow on sky130hd, `flow` |
-| flow_setup_slack | 12.49 ns at 20 ns | slow Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
+| flow_setup_slack | 12.59 ns at 20 ns | slow Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
 | flow_hold_slack | 0.26 ns | fast Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
 
 The core configuration ends SIGNOFF PASS: zero errors in Magic's full rules and in the kit's KLayout
-deck, an LVS match of 52 devices and 16 ports, 61682 um2 and 1748 fF of extracted wiring
+deck, an LVS match of 75 devices and 17 ports, 62457 um2 and 1808 fF of extracted wiring
 capacitance. Its planted layout fault is caught by LVS. The models configuration also ends SIGNOFF
-PASS, with its three planted faults caught: the buffer's bypassed nulling resistor by
+PASS, with its four planted faults caught: the buffer's bypassed nulling resistor by
 `buffer_stability` (34.8 deg at fast), a Cf bank generator slip by `model_agreement` (84.8 mV at
-slow) and a hold-off count one edge short by `logic_failures` (9 failures). The stretch row
-`span_over_noise` is missed and gates nothing.
+slow), the Cres bottom-plate phases swapped by `resistive_gain` (-199.5 % at fast) and a hold-off
+count one edge short by `logic_failures` (12 failures). The stretch row `span_over_noise` is missed
+and gates nothing.
 
-At tt the eight-point sweep gives Vout from 0.610 to 1.192 V with an INL of 0.0096% of span. The
+At tt the eight-point sweep gives Vout from 0.611 to 1.193 V with an INL of 0.0080% of span. The
 spans at slow (0.714 to 1.227 V) and fast (0.489 to 1.154 V) follow the MIM model's corners, as
-`function_gain` shows. The drawn core is described, with its plot, in `doc/core_layout.rst`.
+`function_gain` shows. In resistive mode, with a 2 pF electrode and its shunt left on the pads, the
+Rsen sweep from 50 to 130 kOhm at Iref = 10 uA gives Vout from 0.603 to 1.199 V at every corner.
+The drawn core is described, with its plot, in `doc/core_layout.rst`.
 
-Rows that are not met, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints. Block figures that hold no locked row are recorded in
-`doc/clkgen.rst` and `doc/ota_gain.rst`, runs at the crossings of the specification's ranges in
-`doc/crossings.rst`, and each design failure met so far, with its cause and fix, in `doc/failures/`.
+`signoff/pending`, which CI prints, lists the rows that are not met and the parts that are not built
+yet. It is empty. Block figures that hold no locked row are recorded in `doc/clkgen.rst` and
+`doc/ota_gain.rst`, the 1 kHz resistive sweep up to 1.3 MOhm in `doc/resistive_sweep.rst`, runs at
+the crossings of the specification's ranges in `doc/crossings.rst`, and each design failure met so
+far, with its cause and fix, in `doc/failures/`.
 
 ## Tools
 
@@ -116,11 +126,16 @@ Print Vout and the recovered Csen of the real-number model for your own codes an
 
     make model CSEN=1.5p CREF=80 CF=15
 
+or, in resistive mode, for your own vres values:
+
+    make model MODE=1 VRES="0.5 1.3" CREF=0 CF=15
+
 Route the sequencer in the stock flow and print its DRC count and its setup and hold slack:
 
     make flow
 
-`make clkgen` and `make ota-gain` run block benches at the three corners, `make plots` draws the
+`make clkgen` and `make ota-gain` run block benches at the three corners, `make resistive-sweep`
+runs the 1 kHz resistive sweep at the three corners (about 15 CPU minutes each), `make plots` draws the
 datasheet's plots from their own runs, and `make gmid` rebuilds the gm/ID tables in `tools/gmid/`
 from ngspice sweeps. The datasheet is `doc/datasheet.rst`.
 

@@ -113,14 +113,19 @@ model.resistive_error_mv, the largest difference of each sweep. The model's vres
 of the resistive bench, 10 uA through Rsen in parallel with the 1 GOhm output resistance of the
 current reference. A corner takes about nine minutes.
 
-| corner | model.error_mv | model.resistive_error_mv | limit | run |
-|---|---|---|---|---|
-| tt | 0.088 mV at Csen 0.7 pF | 0.165 mV at Rsen 50 kOhm | 2 mV | `signoff sim signoff/romsi.toml model --corner tt --out build/work/model/model_tt` |
-| slow | 0.180 mV at Csen 0.7 pF | 0.264 mV at Rsen 50 kOhm | 2 mV | `signoff sim signoff/romsi.toml model --corner slow --out build/work/model/model_slow` |
+| corner | model.error_mv | model.resistive_error_mv | limit |
+|---|---|---|---|
+| tt | 0.088 mV | 0.165 mV | 2 mV |
+| slow | 0.180 mV | 0.264 mV | 2 mV |
+
+These figures come from the `.ci/run` that the project README's Results section names. A run of one
+corner by hand gives the same bench:
+
+    signoff sim signoff/romsi.toml model --corner tt --out build/model/tt
 
 You can write `romsi_tt.params` again from the block runs of a tt run:
 
-    python3 model/extract.py build/work/model/model_tt/spec/model/tt/blocks model/romsi_tt.params
+    python3 model/extract.py build/model/tt/spec/model/tt/blocks model/romsi_tt.params
 
 ## Quick figures
 
