@@ -3,12 +3,16 @@ Clock generator timing
 
 romsi_clkgen makes the two non-overlapping phases from the clock with a pair of
 cross-coupled NAND gates. Two long-channel inverters in each branch set both the gap
-and the lead of clk1a, which is taken ahead of them.
+and the lead of clk1a, which is taken ahead of them. The excitation phases, ground (clk1
+and not mode) and excite (clk2 or mode), are two gates from the same delayed phases, so
+their gap follows the clock gap.
 
 The table gives the figures of the schematic from benches/clkgen.sp, with 0.5 pF on
-clk1, clk1_b, clk2 and clk2_b, 0.1 pF on clk1a and clk1a_b, and a 15 kHz clock through
-2 kOhm with 20 ns edges. The limits are those of benches/blocks.toml. You can make the
-table again with ``make clkgen``, which runs these commands::
+clk1, clk1_b, clk2 and clk2_b, 0.1 pF on clk1a and clk1a_b, 50 fF on excite, 20 fF on
+excite_b and ground, and a 15 kHz clock through 2 kOhm with 20 ns edges. The mode_ground
+and mode_excite rows come from a second run with mode high. The limits are those of
+benches/blocks.toml. You can make the table again with ``make clkgen``, which runs these
+commands::
 
     signoff sim benches/blocks.toml clkgen --corner tt --out build/clkgen/tt
     signoff sim benches/blocks.toml clkgen --corner slow --out build/clkgen/slow
@@ -71,3 +75,21 @@ table again with ``make clkgen``, which runs these commands::
      - 0.14969
      - 0.13087
      - 0.17527
+   * - ground falling to excite rising with mode low, at half supply
+     - at least 50, at most 200
+     - ns
+     - 103
+     - 129
+     - 89.3
+   * - highest ground level with mode high, so padtop never returns to avss
+     - at most 0.1
+     - V
+     - 0.0023163
+     - 0.002286
+     - 0.0024265
+   * - lowest excite level with mode high, so padtop stays at vexc
+     - at least 1.5
+     - V
+     - 1.8
+     - 1.7
+     - 1.9

@@ -200,6 +200,21 @@ below), and the stretch figure. The smallest margin is the buffer's phase margin
      - 0.131
      - 0.175
      - 0.135
+   * - clkgen.excite_gap_ns
+     - 50 to 200
+     - 129.0
+     - 89.3
+     - 111.7
+   * - clkgen.mode_ground_v, mode high
+     - 0.1
+     - 0.0023
+     - 0.0024
+     - 0.0021
+   * - clkgen.mode_excite_v, mode high
+     - 1.5 or more
+     - 1.7
+     - 1.9
+     - 1.7
    * - ota_gain.a0_mid_db
      - 80 or more
      - 84.1
@@ -226,13 +241,11 @@ nfet cascode about 0.11 V. ``doc/ota_gain.rst`` gives the gain at every corner, 
 Clock generator with mode high
 ------------------------------
 
-The clkgen bench holds mode low. The resistive-mode phases were checked once at slow, with a copy of
-``benches/clkgen.sp`` whose mode source sits at dvdd and which measures the extremes of ground,
-excite and excite_b from 30 to 170 us, run through a small configuration that lists it.
-Through both phases of two clock cycles ground stayed below 1.2 mV, excite at 1.700 V and excite_b
-below 0.3 mV, while clk1 and clk2 still swung from 0 to 1.70 V. The same copy with mode low gave
-ground up to 1.73 V and excite down to 0 V, so its measures see the toggling outputs. The copies
-are not kept, and this check has not been run at the crossings.
+The clkgen bench runs a second transient with mode high and measures the highest level of ground
+and the lowest of excite over one clock period. Through both phases ground stays within 2.5 mV of
+dvss and excite at dvdd at every crossing, so padtop stays at vexc. The clkgen rows above, the three
+excitation rows among them, come from
+``signoff sim benches/crossings_blocks.toml clkgen --corner CORNER`` with the deck that holds both runs.
 
 Resistive mode
 --------------
