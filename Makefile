@@ -2,7 +2,7 @@
 
 CORNERS = tt slow fast
 SEQUENCER = build/romsi_sequencer.vvp
-LAYOUT = build/layout/romsi_core.gds
+LAYOUTS = $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/romsi_*.py))
 CONFIGURATIONS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CLKGEN_RUNS = build/clkgen
 
@@ -39,14 +39,14 @@ $(VENV)/plotting: $(VENV)/installed
 banks:
 	$(PYTHON) tools/make_banks.py
 
-# draw the core
-layout: $(LAYOUT)
+# draw every block that has a layout script
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/romsi_core.py $(VENV)/installed
-	$(PYTHON) layout/romsi_core.py
+build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/installed
+	$(PYTHON) $<
 
 # render the drawn core for the documents
-layout-plot: $(LAYOUT)
+layout-plot: $(LAYOUTS)
 	$${PYTHON_EXE:-python3} layout/plot_core.py
 
 # rebuild the gm/ID tables from ngspice sweeps (about two minutes)
