@@ -3,7 +3,13 @@
 CORNERS = tt slow fast
 SEQUENCER = build/romsi_sequencer.vvp
 LAYOUTS = $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/romsi_*.py))
-CONFIGURATIONS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Configurations are started longest first.
+LONGEST_FIRST = romsi romsi_core romsi_buffer romsi_bias romsi_clkgen
+FOUND = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGURATIONS = $(filter $(FOUND),$(LONGEST_FIRST:%=signoff/%.toml)) \
+  $(filter-out $(LONGEST_FIRST:%=signoff/%.toml),$(FOUND))
+CHECK_JOBS = 4
+CHECK_RUNS = build/check
 CLKGEN_RUNS = build/clkgen
 
 # Python environment
@@ -58,14 +64,27 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then every signoff check of every configuration at every corner
-# Each configuration runs even when one before it fails, and any failure fails the target.
+# The configurations run side by side, each with its log in build/check. Every one runs even when
+# another fails, and any failure fails the target.
 check: test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@rm -rf $(CHECK_RUNS) && mkdir -p $(CHECK_RUNS)
+	@printf '%s\n' $(CONFIGURATIONS) | xargs -P $(CHECK_JOBS) -I{} sh -c '\
+	  name=$$(basename {} .toml); start=$$(date +%s); echo "started signoff run {}"; \
+	  signoff run {} > $(CHECK_RUNS)/$$name.log 2>&1; echo $$? > $(CHECK_RUNS)/$$name.status; \
+	  echo $$(( $$(date +%s) - start )) > $(CHECK_RUNS)/$$name.seconds; \
+	  echo "finished signoff run {} in $$(cat $(CHECK_RUNS)/$$name.seconds) s"'
 	@failed=""; \
 	for configuration in $(CONFIGURATIONS); do \
-	  echo "signoff run $$configuration"; \
-	  signoff run $$configuration || failed="$$failed $$configuration"; \
+	  name=$$(basename $$configuration .toml); \
+	  echo "signoff run $$configuration"; cat $(CHECK_RUNS)/$$name.log; \
+	  [ "$$(cat $(CHECK_RUNS)/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$configuration"; \
+	done; \
+	echo "configuration times:"; \
+	for configuration in $(CONFIGURATIONS); do \
+	  name=$$(basename $$configuration .toml); \
+	  echo "  $$configuration: $$(cat $(CHECK_RUNS)/$$name.seconds 2>/dev/null || echo '?') s, $$(tail -n 1 $(CHECK_RUNS)/$$name.log)"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
@@ -149,4 +168,4 @@ resistive-sweep: all
 	if [ -n "$$failed" ]; then echo "resistive-sweep failed at:$$failed"; exit 1; fi
 
 clean:
-	rm -rf $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model $(SWEEP_RUNS) $(SWEEP_RUNS)-*.log $(SWEEP_RUNS)-*.status
+	rm -rf $(CHECK_RUNS) $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model $(SWEEP_RUNS) $(SWEEP_RUNS)-*.log $(SWEEP_RUNS)-*.status
