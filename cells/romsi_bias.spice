@@ -60,10 +60,4 @@ xoff_gate_p gate_p en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xoff_gate_n gate_n enable_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xoff_cascode cascode_n enable_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* wire load estimate
-Cw_gate_p gate_p avss 5f
-Cw_gate_n gate_n avss 10f
-Cw_cascode_n cascode_n avss 5f
-Cw_start start avss 2f
-
 .ends romsi_bias
