@@ -25,14 +25,24 @@ Rclk clk_board clk 2k
 
 
 * bank codes, Cref 80 (2.000 pF) and Cf 15 (4.000 pF)
-Rcref7 cref7 dvss 2k
-Rcref6 cref6 dvdd 2k
-Rcref5 cref5 dvss 2k
-Rcref4 cref4 dvdd 2k
-Rcref3 cref3 dvss 2k
-Rcref2 cref2 dvss 2k
-Rcref1 cref1 dvss 2k
-Rcref0 cref0 dvss 2k
+* A deck can set another Cref code with alterparam cref_code and reset.
+.param cref_code=80
+Vcref7 cref_board7 0 {dvdd*(floor(cref_code/128) - 2*floor(cref_code/256))}
+Vcref6 cref_board6 0 {dvdd*(floor(cref_code/64) - 2*floor(cref_code/128))}
+Vcref5 cref_board5 0 {dvdd*(floor(cref_code/32) - 2*floor(cref_code/64))}
+Vcref4 cref_board4 0 {dvdd*(floor(cref_code/16) - 2*floor(cref_code/32))}
+Vcref3 cref_board3 0 {dvdd*(floor(cref_code/8) - 2*floor(cref_code/16))}
+Vcref2 cref_board2 0 {dvdd*(floor(cref_code/4) - 2*floor(cref_code/8))}
+Vcref1 cref_board1 0 {dvdd*(floor(cref_code/2) - 2*floor(cref_code/4))}
+Vcref0 cref_board0 0 {dvdd*(cref_code - 2*floor(cref_code/2))}
+Rcref7 cref_board7 cref7 2k
+Rcref6 cref_board6 cref6 2k
+Rcref5 cref_board5 cref5 2k
+Rcref4 cref_board4 cref4 2k
+Rcref3 cref_board3 cref3 2k
+Rcref2 cref_board2 cref2 2k
+Rcref1 cref_board1 cref1 2k
+Rcref0 cref_board0 cref0 2k
 Rcf4 cf4 dvss 2k
 Rcf3 cf3 dvdd 2k
 Rcf2 cf2 dvdd 2k

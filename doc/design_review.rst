@@ -160,3 +160,75 @@ the landed netlists by hand in the same way, and nothing was simulated for the r
        hold-off is still 79 time constants of vres.
      - ``make resistive-sweep``, recorded in ``doc/resistive_sweep.rst``, and the ``mode_change``
        bench in signoff
+
+Output noise and the drawn macro
+--------------------------------
+
+Once the whole specification was met, the plan gained the buffer's noise redesign, a layout for every
+block and the macro's assembly with its LEF. The plan was worked through by hand against the landed
+netlists, nothing was simulated, and each finding changed the plan. No requirement was eased. Where
+the part that a finding guards is not drawn yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The extraction adds about 0.24 fF per um of plate edge between a MIM's plates, which the kit's
+       model leaves out. Banks drawn with the present unit sides (3.386 and 11.03 um) give a 28.2 fF
+       Cref unit (+12.9%) and a 260.5 fF Cf unit (+4.2%). Code 80 is then 2.258 pF and code 15
+       4.168 pF, so the offset at Csen = Cref is 55.7 mV, the recovered Csen is 195 to 300 fF off, and
+       at slow the top of the span reaches 1.268 V. Rows on bit ratios alone pass, because equal units
+       keep their ratios.
+     - serious
+     - Unit sides are sized for their extracted capacitance inside the dummy ring, from one table that
+       ``tools/make_banks.py`` and the bank scripts share. Each bank's row holds the unit fitted over
+       the codes within 0.5% of its nominal value at tt, and each bit's ratio at every corner.
+     - Not covered yet. The banks and Cres are not drawn, and ``signoff/pending`` lists them.
+   * - Once the buffer, the Cf bank and Cres are drawn, their benches simulate the extraction, which a
+       schematic patch never reaches. ``buffer_stability`` would stay at 70.7 deg and the planted
+       buffer fault would not be caught.
+     - serious
+     - A planted fault in a drawn block patches its gdstk script and its schematic alike, so LVS still
+       matches and the named row moves.
+     - The faults check of the signoff run, for the buffer fault once the buffer is drawn. The Cf bank
+       and Cres faults still patch schematics, which is right while those blocks are not drawn.
+   * - Drawing the 12 Cres units inside the Cf bank's cell gives netgen 44 MIMs against 32 in the Cf
+       schematic and leaves romsi_cres without capacitors, so both LVS runs fail. Judged alone, an
+       extracted Cres (3.126 pF with its fringe) against a schematic Cf unit is 4.2% off a 0.5% ratio
+       row.
+     - serious
+     - Cres is its own leaf, drawn from the Cf unit cell with its own dummy ring and placed against the
+       Cf array in the macro. Its row is absolute, 3.000 pF within 0.5% at tt on the extraction.
+     - Not covered yet. Cres is not drawn.
+   * - Raising the buffer pair's gm against its load's at a fixed current means a lower load gm/ID.
+       Halving the load gm raises its overdrive by about 125 mV at 0 C, and the 0.1 V that the pair
+       has left at an input of 1.26 V at ss, 1.7 V, 0 C becomes -0.03 V, so the top of the slow span is
+       read through a first stage without gain.
+     - serious
+     - The load keeps its gm/ID and its 0.7 V source-gate voltage. The buffer's noise falls through
+       the bias noise in its sinks and tail, more first-stage current at the same gm/ID and a larger
+       Miller capacitor. The input-range crossing is run again.
+     - ``make buffer-noise`` (``doc/buffer_noise.rst``), the stretch row at every corner, and the
+       buffer rows of ``doc/crossings.rst``
+   * - With seven more configurations run one after another, CI grows from 19 to about 40 minutes
+       against its 30-minute aim.
+     - serious
+     - ``make check`` runs the configurations four at a time, the longest first, and prints each one's
+       time. No check is dropped.
+     - The times that ``make check`` prints at the end of every CI run
+   * - Narrowing the buffer to a time constant near 1 us breaks its own budget of a 0.45 V step to
+       0.01% in 10 us, because the linear part needs 9.2 time constants and slewing adds about 5.7 us.
+     - minor
+     - The time constant stays near 0.6 us or less, so the rest of the noise cut comes from the
+       density.
+     - The buffer's step-settling row in ``benches/blocks.toml``, recorded in ``doc/buffer_noise.rst``
+   * - ``cells/romsi_analog.spice`` holds seven ideal wire-load capacitors, which fail the macro's
+       LVS, and the bank and Cres cells tap the substrate from both avss and dvss, which Magic shorts.
+     - minor
+     - The wire loads between blocks move into the models configuration's fixture once the macro is
+       drawn, and the driver regions carry the marker that keeps dvss apart.
+     - Not covered yet. The macro, the banks and Cres are not drawn.

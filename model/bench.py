@@ -35,6 +35,9 @@ RESISTIVE_CREF = 0
 RESISTIVE_CF = 15
 ELECTRODE = 2e-12
 
+# deep overload of each sign, as benches/overload.sp runs it: (Cref code, Csen)
+OVERLOADS = ((80, 6e-12), (255, 0.7e-12))
+
 
 class BenchError(Exception):
     pass
@@ -94,6 +97,21 @@ def simulate_sweep(settings, folder, name, sequencer):
     return extract.read_rows(os.path.join(folder, f"{name}_samples.txt"), 3)
 
 
+def simulate_overload(settings, folder, sequencer):
+    """Transistor rows (Csen, Vout, valid) of benches/overload.sp at each entry of OVERLOADS."""
+    deck = decks.sweep_deck("overload", settings["header"], settings["netlist"], sequencer)
+    rows = []
+    for code, csen in OVERLOADS:
+        setting = deck.replace("alterparam cref_code = 80", f"alterparam cref_code = {code}")
+        setting = setting.replace("alterparam csen = 6e-12", f"alterparam csen = {csen:.6e}")
+        if code != 80 and setting == deck:
+            raise BenchError("benches/overload.sp no longer sets cref_code and csen as the bench expects")
+        run_folder = os.path.join(folder, f"overload_{code}")
+        run_ngspice(run_folder, "overload", setting)
+        rows += extract.read_rows(os.path.join(run_folder, "overload_samples.txt"), 3)
+    return rows
+
+
 def pin_voltage(rsen):
     return IREF * rsen * SOURCE_RESISTANCE / (rsen + SOURCE_RESISTANCE)
 
@@ -128,7 +146,7 @@ def main():
     levels = [pin_voltage(rsen) for rsen in sweep.RESISTIVE_RSEN]
     swept = sweep.run(parameters, os.path.join(folder, "icarus_resistive"), levels,
                       RESISTIVE_CREF, RESISTIVE_CF, avdd, mode=1, electrode=ELECTRODE)
-    model_rows = [[rsen, vout, valid] for rsen, (_, vout, valid) in zip(sweep.RESISTIVE_RSEN, swept)]
+    model_rows = [[rsen, vout, valid] for rsen, (_, vout, valid, _) in zip(sweep.RESISTIVE_RSEN, swept)]
     report("model swept over vres in Icarus")
     transistor_rows = simulate_sweep(settings, transistors, "resistive", sequencer)
     resistive = extract.compare(model_rows, transistor_rows, "Rsen")
@@ -136,8 +154,23 @@ def main():
         report(f"Rsen {rsen * 1e-3:.3f} kOhm, model {model:.5f} V, transistors {transistor:.5f} V, "
                f"difference {difference:+.3f} mV")
 
+    # model and transistors at a deep overload of each sign
+    model_rows = []
+    for code, csen in OVERLOADS:
+        rows = sweep.run(parameters, os.path.join(folder, f"icarus_overload_{code}"), [csen], code, 15, avdd)
+        if not rows[0][3]:
+            raise BenchError(f"the model does not clip at Cref {code} and Csen {csen * 1e12:g} pF")
+        model_rows += [row[:3] for row in rows]
+    report("model run at a deep overload of each sign in Icarus")
+    transistor_rows = simulate_overload(settings, transistors, sequencer)
+    overload = extract.compare(model_rows, transistor_rows)
+    for csen, model, transistor, difference in overload["points"]:
+        report(f"overload at Csen {csen * 1e12:.4f} pF, model {model:.5f} V, transistors {transistor:.5f} V, "
+               f"difference {difference:+.3f} mV")
+
     print(f"error_mv = {figures['error_mv']:.6g}")
     print(f"resistive_error_mv = {resistive['error_mv']:.6g}")
+    print(f"overload_error_mv = {overload['error_mv']:.6g}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,8 @@ CF_CODES = [0, 1, 2, 4, 8, 16, 15, 31]
 CRES_LEVELS = (0.5, 0.9, 1.3)
 OUT_LEVELS = (0.6, 1.2)
 LOOP_STEPS = (-0.585, 0.0, 0.585)
+OVERLOAD_STEPS = (-1.8, 1.8)
+OVERLOAD_SENSOR = 4e-12
 LOOP_STEP_CAPACITANCE = 2e-12
 LOOP_LOADS = 12e-12
 LOOP_FEEDBACK = 4e-12
@@ -188,6 +190,15 @@ def loop(vdd, dvdd):
                  "meas tran area integ excursion from=30u to=63.7u",
                  f'echo "{step} $&reset_n $&reset_out $&final_n $&final_out $&area" >> loop.txt',
                  "destroy all"]
+    for step in OVERLOAD_STEPS:
+        rows += [f"alterparam step = {step}",
+                 f"alterparam sensor = {OVERLOAD_SENSOR}",
+                 "reset",
+                 "tran 20n 64u",
+                 "meas tran final_out find v(out) at=63.7u",
+                 "meas tran final_vout find v(vout) at=63.7u",
+                 f'echo "{step} $&final_out $&final_vout" >> swing.txt',
+                 "destroy all"]
     return f"""
 * supplies and references
 Vavdd avdd 0 {{vdd}}
@@ -221,15 +232,21 @@ Sreset bottom vref clk1 0 ideal_switch
 Samplify bottom out clk2 0 ideal_switch
 
 * N loads of the sweep's middle, Cp1 and Cref, and a charge step as the sensor gives it
-.param step = 0
+* The overload runs add 4 pF, so that N carries a 6 pF sensor at Cref 2 pF, and their steps ask
+* out for 0 V and 1.8 V. Near a rail the OTA's gain falls, so where out ends depends on how far N
+* is pushed, and the run pushes it as a sensor of 6 pF pushes it in the macro. The buffer is read
+* at the same moment, because near its floor it is still settling when phase 2 ends.
+.param step=0 sensor=0
 Cnode n 0 {LOOP_LOADS}
+Csensor n 0 {{max(sensor, 1e-18)}}
 Cstep n step {LOOP_STEP_CAPACITANCE}
 Vstep step 0 pwl(0 0 30.15u 0 30.2u {{step}})
 
-.save v(n) v(out)
+.save v(n) v(out) v(vout)
 
 .control
 echo "# step_v reset_n_v reset_out_v final_n_v final_out_v excursion_vs" > loop.txt
+echo "# step_v final_out_v final_vout_v" > swing.txt
 {chr(10).join(rows)}
 .endc
 .end

@@ -154,7 +154,7 @@ def loop(rows, core):
 
 
 def buffer(rows):
-    """Offset at 0.9 V, gain over 0.6 to 1.2 V and swing, from rows (input, output) of a DC sweep."""
+    """Offset at 0.9 V and gain over 0.6 to 1.2 V, from rows (input, output) of a DC sweep."""
     span = [row for row in rows if 0.6 - 1e-9 <= row[0] <= 1.2 + 1e-9]
     if len(span) < 3:
         raise ExtractError("the buffer sweep does not cover 0.6 to 1.2 V")
@@ -167,9 +167,23 @@ def buffer(rows):
     if not 0.9 < gain < 1.1:
         raise ExtractError(f"the buffer gain comes out at {gain:.4g}, so it does not follow its input")
     offset = mean_out + gain * (BUFFER_LEVEL - mean_in) - BUFFER_LEVEL
-    supply = max(row[0] for row in rows)
-    return {"buffer_offset": offset, "buffer_gain": gain, "swing_low": min(row[1] for row in rows),
-            "swing_headroom": supply - max(row[1] for row in rows)}
+    return {"buffer_offset": offset, "buffer_gain": gain}
+
+
+def swing(rows, supply):
+    """Lowest vout and the headroom of the highest below avdd, from the overload runs of the loop.
+
+    Rows are (step, out, vout) at the end of phase 2. A positive step drives charge into N, so out
+    and vout fall, and a negative one drives them up.
+    """
+    steps = sorted(rows, key=lambda row: row[0])
+    if len(steps) != 2 or not steps[0][0] < 0 < steps[1][0]:
+        raise ExtractError("the overload runs need one step of each sign")
+    high, low = steps[0][2], steps[1][2]
+    if not low < VREF - 0.3 or not high > VREF + 0.3:
+        raise ExtractError(f"vout at the overload steps ({low:.4g} and {high:.4g} V) does not leave "
+                           "the 0.6 to 1.2 V span, so the loop did not overload")
+    return {"swing_low": low, "swing_headroom": supply - high}
 
 
 def bias(rows):
@@ -259,7 +273,9 @@ def parameters(folder):
     figures, core = timing(rows("timing", 4), capacitance)
     result.update(figures)
     result.update(loop(rows("loop", 6), core))
-    result.update(buffer(rows("buffer", 2)))
+    buffer_rows = rows("buffer", 2)
+    result.update(buffer(buffer_rows))
+    result.update(swing(rows("swing", 3), max(row[0] for row in buffer_rows)))
     result.update(bias(rows("bias", 2)))
     result["n_parasitic"] = core + cref_parasitic + cf_parasitic + cres_parasitic
     result.update(reset(rows("reset", 5), result))

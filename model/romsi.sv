@@ -169,15 +169,29 @@ module romsi (
     endfunction
 
     // output
-    function automatic real level();
+    // clipped is high while the OTA or the buffer holds vout on a limit, so the sample tells
+    // nothing of Csen or vres.
+    logic clipped = 1'b0;
+
+    function automatic real buffered();
         real out;
 
-        if (bias_en !== 1'b1 || avdd < brownout)
-            return 0.0;
         out = amplifying ? vref + transfer() : vref + ota_offset;
-        return clip(out + buffer_offset + (buffer_gain - 1.0)*(out - BUFFER_LEVEL),
-                    swing_low, avdd - swing_headroom);
+        return out + buffer_offset + (buffer_gain - 1.0)*(out - BUFFER_LEVEL);
     endfunction
+
+    task automatic update_output();
+        real level;
+
+        if (bias_en !== 1'b1 || avdd < brownout) begin
+            vout = 0.0;
+            clipped = 1'b0;
+        end else begin
+            level = buffered();
+            vout = clip(level, swing_low, avdd - swing_headroom);
+            clipped = level != vout;
+        end
+    endtask
 
     // refresh phase 2 for the leak through Gs
     always @(posedge amplify)
@@ -192,7 +206,7 @@ module romsi (
         else if (amplify && (cref != cref_active || cf != cf_active))
             follow_codes();
         amplifying = amplify;
-        vout = level();
+        update_output();
     end
 
 endmodule

@@ -102,7 +102,7 @@ module romsi_sweep_tb;
                 apply(points[index]);
             end
             #((3*index + 8)*PERIOD - 300.0 - $realtime);
-            $display("sample %.6e %.9f %0d", points[index], vout, valid);
+            $display("sample %.6e %.9f %0d %0d", points[index], vout, valid, dut.clipped);
         end
         $finish;
     end

@@ -46,7 +46,7 @@ def volts(text):
 
 
 def run(parameters, folder, points, cref=80, cf=15, avdd=1.8, mode=0, electrode=ELECTRODE):
-    """Vout of the model at each point, as rows (point, Vout, valid at the sample).
+    """Vout of the model at each point, as rows (point, Vout, valid at the sample, clipped).
 
     The points are Csen values, or vres values with mode 1, where electrode is the Csen left on the
     pads.
@@ -70,8 +70,8 @@ def run(parameters, folder, points, cref=80, cf=15, avdd=1.8, mode=0, electrode=
     rows = []
     for line in result.stdout.splitlines():
         fields = line.split()
-        if fields[:1] == ["sample"] and len(fields) == 4:
-            rows.append([float(fields[1]), float(fields[2]), float(fields[3])])
+        if fields[:1] == ["sample"] and len(fields) == 5:
+            rows.append([float(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])])
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or len(rows) != len(points):
         raise SweepError(f"the model run failed, see {os.path.join(folder, 'romsi_sweep.log')}")
     return rows
@@ -127,17 +127,17 @@ def main(argv):
                options.mode, electrode)
 
     # print the transfer and the input that a user recovers from it
+    # A clipped sample gives no recovered input, because Vout no longer follows it.
     if options.mode:
         print(f"{'vres (V)':>10} {'Vout (V)':>10} {'recovered (V)':>14} {'valid':>6}")
-        for vres, vout, valid in rows:
-            level = recovered_vres(vout, options.cref, options.cf)
-            print(f"{vres:10.4f} {vout:10.5f} {level:14.4f} {'yes' if valid else 'no':>6}")
+        for vres, vout, valid, clipped in rows:
+            level = "clipped" if clipped else f"{recovered_vres(vout, options.cref, options.cf):.4f}"
+            print(f"{vres:10.4f} {vout:10.5f} {level:>14} {'yes' if valid else 'no':>6}")
     else:
         print(f"{'Csen (pF)':>10} {'Vout (V)':>10} {'recovered (pF)':>15} {'valid':>6}")
-        for csen, vout, valid in rows:
-            capacitance = recovered(vout, options.cref, options.cf)
-            print(f"{csen * 1e12:10.4f} {vout:10.5f} {capacitance * 1e12:15.4f} "
-                  f"{'yes' if valid else 'no':>6}")
+        for csen, vout, valid, clipped in rows:
+            capacitance = "clipped" if clipped else f"{recovered(vout, options.cref, options.cf) * 1e12:.4f}"
+            print(f"{csen * 1e12:10.4f} {vout:10.5f} {capacitance:>15} {'yes' if valid else 'no':>6}")
 
 
 if __name__ == "__main__":

@@ -114,12 +114,27 @@ def test_loop_without_a_zero_step_fails():
         extract.loop(rows("loop", 6)[::2], 0.5e-12)
 
 
-def test_buffer_offset_gain_and_swing():
+def test_buffer_offset_and_gain():
     figures = extract.buffer(rows("buffer", 2))
     assert figures["buffer_offset"] == pytest.approx(-0.3e-3, abs=1e-8)
     assert figures["buffer_gain"] == pytest.approx(1.0005, abs=1e-6)
-    assert figures["swing_low"] == pytest.approx(0.05)
-    assert figures["swing_headroom"] == pytest.approx(0.2)
+
+
+def test_swing_from_the_overload_runs_in_either_order():
+    for order in (rows("swing", 3), list(reversed(rows("swing", 3)))):
+        figures = extract.swing(order, 1.8)
+        assert figures["swing_low"] == pytest.approx(0.141)
+        assert figures["swing_headroom"] == pytest.approx(0.21)
+
+
+def test_overload_runs_that_stay_in_the_span_fail():
+    with pytest.raises(extract.ExtractError):
+        extract.swing([[-1.8, 1.0, 1.0], [1.8, 0.8, 0.8]], 1.8)
+
+
+def test_overload_runs_of_one_sign_fail():
+    with pytest.raises(extract.ExtractError):
+        extract.swing([[1.8, 0.131, 0.141], [1.8, 0.131, 0.141]], 1.8)
 
 
 def test_inverting_buffer_fails():
@@ -178,7 +193,7 @@ def test_parameter_file_holds_every_name_once(tmp_path):
     assert names == extract.NAMES
 
 
-@pytest.mark.parametrize("name", ["loop.txt", "cres.txt"])
+@pytest.mark.parametrize("name", ["loop.txt", "swing.txt", "cres.txt"])
 def test_missing_block_run_fails(tmp_path, name):
     folder = copy_blocks(tmp_path)
     os.remove(folder / name)
@@ -244,10 +259,11 @@ def test_model_follows_the_extracted_transfer(tmp_path):
     values = extract.write_parameters(BLOCKS, str(parameters), "test")
     points = [0.7e-12, 2.0e-12, 3.3e-12]
     model = sweep.run(str(parameters), str(tmp_path / "icarus"), points)
-    for (csen, vout, valid), point in zip(model, points):
+    for (csen, vout, valid, clipped), point in zip(model, points):
         out = 0.9 + extract.transfer(values, csen=point, gs=10e-9, cp2=50e-12)
         expected = out + values["buffer_offset"] + (values["buffer_gain"] - 1) * (out - 0.9)
         assert valid == 1
+        assert clipped == 0
         assert vout == pytest.approx(expected, abs=2e-6)
 
 
@@ -256,7 +272,7 @@ def test_model_follows_the_extracted_transfer_in_the_resistive_mode(tmp_path):
     values = extract.write_parameters(BLOCKS, str(parameters), "test")
     points = [0.5, 0.9, 1.3]
     model = sweep.run(str(parameters), str(tmp_path / "icarus"), points, cref=0, cf=15, mode=1)
-    for (vres, vout, valid), point in zip(model, points):
+    for (vres, vout, valid, _), point in zip(model, points):
         out = 0.9 + extract.transfer(values, cref=0, cf=15, csen=2e-12, gs=10e-9, cp2=50e-12,
                                      mode=1, vres=point)
         expected = out + values["buffer_offset"] + (values["buffer_gain"] - 1) * (out - 0.9)
@@ -279,6 +295,26 @@ def test_ideal_model_gives_the_capacitive_transfer(tmp_path):
     parameters = os.path.join(CASES, "model_ideal.params")
     model = sweep.run(parameters, str(tmp_path / "icarus"), [0.7e-12, 3.3e-12])
     assert [row[1] for row in model] == pytest.approx([1.1925, 0.6075], abs=1e-4)
+
+
+def test_model_clips_a_deep_overload_of_each_sign_at_the_extracted_limits(tmp_path):
+    # Csen of 6 pF at Cref 80 asks for 0 V, and Cref 255 with 0.7 pF for 2.18 V
+    parameters = tmp_path / "case.params"
+    values = extract.write_parameters(BLOCKS, str(parameters), "test")
+    low = sweep.run(str(parameters), str(tmp_path / "low"), [6e-12])
+    high = sweep.run(str(parameters), str(tmp_path / "high"), [0.7e-12], cref=255)
+    assert low[0][1] == pytest.approx(0.141, abs=1e-6)
+    assert high[0][1] == pytest.approx(1.59, abs=1e-6)
+    assert low[0][3] == 1 and high[0][3] == 1
+    assert values["swing_low"] == pytest.approx(0.141)
+
+
+def test_make_model_gives_no_recovered_csen_for_a_clipped_sample(tmp_path, capsys):
+    parameters = os.path.join(CASES, "model_ideal.params")
+    sweep.main(["sweep.py", "--params", parameters, "--folder", str(tmp_path), "2p", "6p"])
+    lines = capsys.readouterr().out.splitlines()
+    assert "clipped" not in lines[-2] and lines[-2].split()[2] == "2.0000"
+    assert lines[-1].split()[2] == "clipped"
 
 
 def test_python_transfer_of_the_ideal_resistive_mode():

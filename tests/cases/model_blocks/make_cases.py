@@ -24,6 +24,8 @@ BUFFER_OFFSET = -0.3e-3
 BUFFER_GAIN = 1.0005
 SWING_LOW = 0.05
 SWING_HIGH = 1.6
+VOUT_LOW = 0.141
+VOUT_HIGH = 1.59
 SUPPLY = 1.8
 BROWNOUT = 1.2
 N_OFFSET = 70e-6
@@ -78,6 +80,9 @@ def main():
                     f"{-LOOP_TIME * (swing - 0.2e-3):.9e}")
     write("loop.txt", "an OTA gain of 3000, a loop time of 1 us and 4 fF on top of Cf",
           ["# step_v reset_n_v reset_out_v final_n_v final_out_v excursion_vs"] + rows)
+
+    write("swing.txt", "vout at the overload steps of 0.141 and 1.59 V",
+          ["# step_v final_out_v final_vout_v", f"-1.8 1.74 {VOUT_HIGH}", f"1.8 0.131 {VOUT_LOW}"])
 
     write("buffer.txt", "a buffer offset of -0.3 mV, a gain of 1.0005 and a swing of 0.05 to 1.6 V",
           ["# input_v output_v"]

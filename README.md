@@ -18,10 +18,13 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
  vexc --[Sx]--+---- Csen (sensor) ---------+--[Sbp, clk1a]-- vref
  avss --[Sx]--+                            |
                 Cref bank, 8 bit ----------+                          +-----------------+
-                                           |                          | romsi_sequencer |
+                                           |                   mode --| romsi_sequencer |
                 Cf bank, 5 bit + 1 --------+                          |  (SystemVerilog)|
-                                           |       +--[Sfb, clk1]--+  +--+------+-----+-+
-                                           +- Ccds -+- (-) OTA ----+- out  bias_en run valid
+                                           |                          +--+------+-----+-+
+ vres --[clk1]--+                          |                        bias_en  run  valid
+ vref --[clk2]--+-- Cres 3 pF --[mode]-----+
+                                           |       +--[Sfb, clk1]--+
+                                           +- Ccds -+- (-) OTA ----+- out
                                                      vref - (+)    |
                                                            buffer -+-- vout (2 pF)
  clk -- romsi_clkgen -- clk1 clk1a clk2          romsi_bias -- OTA and buffer currents

@@ -44,8 +44,19 @@ Gs x Tloop across Cf. A difference between vexc and vref drains more charge thro
 as phase 2 lasts, and the model follows it every microsecond.
 
 With run low and the bias on (hold-off), the model stays at the reset level. With bias_en low
-(power-down) vout is 0 V, and valid is whatever the sequencer gives. vout is clipped to the buffer's
-swing and is 0 V while avdd is below the brown-out level.
+(power-down) vout is 0 V, and valid is whatever the sequencer gives. vout is 0 V while avdd is
+below the brown-out level.
+
+## Overload
+
+vout is clipped to swing_low and avdd - swing_headroom, the levels at which the transistors end
+phase 2 in a deep overload. Near the low rail the OTA loses gain and the buffer is still settling
+when phase 2 ends, so these are not static limits of either block. They are read at the end of
+phase 2 from the charge amplifier and the buffer together, with N loaded as by a 6 pF sensor at
+Cref 2 pF and Cf 4 pF and a charge that asks for 0 V (and, on the high side, for 1.8 V). A deeper
+overload pushes N further and ends somewhat lower than swing_low, which the model does not follow.
+While the model clips, its internal signal `clipped` is high, and `make model` prints such a
+sample as clipped, with no recovered Csen or vres.
 
 ## Code changes
 
@@ -94,7 +105,7 @@ tt.
 | reset_charge | charge left on N as Sbp and Sfb open | macro converting zero charge (no sensor, Cref code 0, Cf code 15) |
 | float_gap, excite_resistance | float time of N, float_gap + excite_resistance x (Cp2 + Csen) | clock generator and core, padtop deficit from clk1a to the sample at Cp2 of 0 and 50 pF |
 | buffer_offset, buffer_gain | buffer output against input around 0.9 V | buffer with its bias, DC sweep |
-| swing_low, swing_headroom | lowest output, and headroom below avdd | buffer DC sweep |
+| swing_low, swing_headroom | lowest vout, and headroom of the highest below avdd, in a deep overload | charge amplifier and buffer at the end of phase 2, with N loaded as by a 6 pF sensor, at a charge that asks for 0 V and for 1.8 V |
 | brownout | lowest avdd that holds the OTA bias within 10% | bias DC sweep of avdd |
 
 The bias, buffer and core runs use the same netlists as the transistor benches, including the
