@@ -1,5 +1,9 @@
 * ROMSI buffer loop gain
 
+* include
+* A configuration that supplies romsi_bias itself drops this copy of it.
+.include $ROOT/cells/romsi_bias.spice
+
 * supplies
 Vavdd avdd 0 {vdd}
 
