@@ -11,7 +11,7 @@ Vmode mode_board 0 0
 Ven en_board 0 PWL(0 0 {0.75*period} 0 {0.75*period+20n} {dvdd} {6.75*period} {dvdd} {6.75*period+20n} 0)
 Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 
-.save i(Vavdd) v(valid) v(vout)
+.save i(Vavdd) i(Vdvdd) v(valid) v(vout)
 
 .control
 tran 100n 686.7u
@@ -33,5 +33,9 @@ let to = from + 2*66.6667e-6
 meas tran iavdd avg i(Vavdd) from=$&from to=$&to
 let current = -iavdd*1e9
 echo "iavdd_na = $&current"
+* the macro's dvdd alone, the sequencer's drivers are on Vdvdd_sequencer
+meas tran idvdd avg i(Vdvdd) from=$&from to=$&to
+let digital = -idvdd*1e9
+echo "idvdd_na = $&digital"
 .endc
 .end

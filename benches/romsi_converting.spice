@@ -13,4 +13,6 @@ Rmode mode_board mode 2k
 Rrst rst_board rst_n 2k
 Rhold1 hold1_board holdoff1 2k
 Rhold0 hold0_board holdoff0 2k
-Xsequencer dvdd dvss clk rst_n en mode holdoff1 holdoff0 bias_en run valid mode_held romsi_sequencer_io
+* The sequencer's drivers take their own supply, so that Vdvdd carries the macro's current alone.
+Vdvdd_sequencer dvdd_sequencer 0 {dvdd}
+Xsequencer dvdd_sequencer dvss clk rst_n en mode holdoff1 holdoff0 bias_en run valid mode_held romsi_sequencer_io

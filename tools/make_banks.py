@@ -17,25 +17,33 @@ def mos(name, kind, drain, gate, source, bulk, width, length=0.15, note=""):
     return line + (f" $ {note}" if note else "")
 
 
+# Every pfet on dvdd has L=0.25, because at ff and 70 C a 0.15 um pfet leaks about 27 nA per um of
+# width in power-down, as in the clock generator.
+LEAK_NOTE = "L=0.25 against the power-down leak at ff and 70 C"
+
+
 def inverter(name, out, inp, note=""):
     return [mos(f"{name}n", "nfet_01v8", out, inp, "dvss", "dvss", 0.42, note=note),
-            mos(f"{name}p", "pfet_01v8", out, inp, "dvdd", "dvdd", 0.84)]
+            mos(f"{name}p", "pfet_01v8", out, inp, "dvdd", "dvdd", 0.84, 0.25,
+                f"twice the nfet, {LEAK_NOTE}")]
 
 
 def nand(name, out, a, b):
     middle = f"{name}_mid"
     return [mos(f"{name}na", "nfet_01v8", out, a, middle, "dvss", 0.42),
             mos(f"{name}nb", "nfet_01v8", middle, b, "dvss", "dvss", 0.42),
-            mos(f"{name}pa", "pfet_01v8", out, a, "dvdd", "dvdd", 0.84),
-            mos(f"{name}pb", "pfet_01v8", out, b, "dvdd", "dvdd", 0.84)]
+            mos(f"{name}pa", "pfet_01v8", out, a, "dvdd", "dvdd", 0.84, 0.25, f"twice the nfet, {LEAK_NOTE}"),
+            mos(f"{name}pb", "pfet_01v8", out, b, "dvdd", "dvdd", 0.84, 0.25, f"twice the nfet, {LEAK_NOTE}")]
 
 
 def nor(name, out, a, b):
     middle = f"{name}_mid"
     return [mos(f"{name}na", "nfet_01v8", out, a, "dvss", "dvss", 0.42),
             mos(f"{name}nb", "nfet_01v8", out, b, "dvss", "dvss", 0.42),
-            mos(f"{name}pa", "pfet_01v8", middle, a, "dvdd", "dvdd", 0.84),
-            mos(f"{name}pb", "pfet_01v8", out, b, middle, "dvdd", 0.84)]
+            mos(f"{name}pa", "pfet_01v8", middle, a, "dvdd", "dvdd", 1.68, 0.25,
+                f"two in series, twice the inverter pfet, {LEAK_NOTE}"),
+            mos(f"{name}pb", "pfet_01v8", out, b, middle, "dvdd", 1.68, 0.25,
+                f"two in series, twice the inverter pfet, {LEAK_NOTE}")]
 
 
 def gate_pair(name, one, other, on, on_b, width, note=""):
