@@ -51,9 +51,9 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/installed
 	$(PYTHON) $<
 
-# render the drawn core for the documents
+# render the drawn blocks for the documents
 layout-plot: $(LAYOUTS)
-	$${PYTHON_EXE:-python3} layout/plot_core.py
+	$${PYTHON_EXE:-python3} layout/plot_blocks.py
 
 # rebuild the gm/ID tables from ngspice sweeps (about two minutes)
 gmid: venv
@@ -169,3 +169,36 @@ resistive-sweep: all
 
 clean:
 	rm -rf $(CHECK_RUNS) $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model $(SWEEP_RUNS) $(SWEEP_RUNS)-*.log $(SWEEP_RUNS)-*.status
+
+# run the buffer noise bench at each corner and write its table into doc/buffer_noise.rst
+# Only the lines between the two generated-table comments of the document are replaced.
+BUFFER_NOISE_RUNS = build/buffer_noise
+BUFFER_NOISE_DOC = doc/buffer_noise.rst
+
+.PHONY: buffer-noise
+buffer-noise: venv
+	for corner in $(CORNERS); do \
+	  echo "buffer_noise at $$corner"; \
+	  signoff sim benches/blocks.toml buffer_noise --corner $$corner --out $(BUFFER_NOISE_RUNS)/$$corner || exit 1; \
+	done
+	{ sed '/^\.\. generated table start/q' $(BUFFER_NOISE_DOC); \
+	  echo; \
+	  echo "Written by make buffer-noise from the runs in $(BUFFER_NOISE_RUNS)/CORNER"; \
+	  echo "(signoff sim benches/blocks.toml buffer_noise --corner CORNER)."; \
+	  echo; \
+	  echo ".. list-table::"; \
+	  echo "   :header-rows: 1"; \
+	  echo; \
+	  echo "   * - Corner"; \
+	  echo "     - buffer_noise_uv"; \
+	  echo "     - Limit"; \
+	  for corner in $(CORNERS); do \
+	    echo "   * - $$corner"; \
+	    awk -F, '$$1 == "buffer_noise" { printf "     - %.1f\n", $$3 }' $(BUFFER_NOISE_RUNS)/$$corner/spec/values.csv; \
+	    echo "     - 90"; \
+	  done; \
+	  echo; \
+	  sed -n '/^\.\. generated table end/,$$p' $(BUFFER_NOISE_DOC); \
+	} > $(BUFFER_NOISE_DOC).new
+	mv $(BUFFER_NOISE_DOC).new $(BUFFER_NOISE_DOC)
+	! grep -q '| \(missed\|not measured\)' $(foreach corner,$(CORNERS),$(BUFFER_NOISE_RUNS)/$(corner)/spec/table.md)

@@ -114,19 +114,4 @@ xexcite_b_p_b excite_b late2 excite_stack dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=
 xexcite_n excite excite_b dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the w=7 excitation gate is about 20 fF
 xexcite_p excite excite_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wire load estimate
-Cw_request1 request1 dvss 5f
-Cw_request2 request2 dvss 5f
-Cw_phase1_b phase1_b dvss 5f
-Cw_phase2_b phase2_b dvss 5f
-Cw_clk2a clk2a dvss 10f
-Cw_clk2a_b clk2a_b dvss 10f
-Cw_ground ground dvss 10f
-Cw_excite excite dvss 10f
-Cw_excite_b excite_b dvss 10f
-Cw_delay1_a delay1_a dvss 5f
-Cw_delay1_b delay1_b dvss 5f
-Cw_delay2_a delay2_a dvss 5f
-Cw_delay2_b delay2_b dvss 5f
-
 .ends romsi_clkgen

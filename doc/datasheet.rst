@@ -237,8 +237,8 @@ corners, and the offset over 20 mismatch samples at tt. Unless a row says otherw
 are Cref 80, Cf 15, Csen = 2 pF, Gs = 10 nS, Cp1 = 10 pF, Cp2 = 50 pF, 2 pF on vout, vref and vexc
 from 0.9 V through 1 kOhm, and a 15 kHz clock. Every figure comes from ``signoff run
 signoff/romsi.toml`` in the CI run that the README's Results section names. "Extracted" means the
-extraction of the drawn core with the other blocks as schematics, "schematic" the schematics alone,
-and "model" the real-number model.
+extractions of the drawn core, buffer, bias and clock generator with the banks and Cres as
+schematics, "schematic" the schematics alone, and "model" the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -440,13 +440,66 @@ and, in resistive mode, Vout and the recovered vres with
 
     make model MODE=1 VRES="0.5 1.3" CREF=0 CF=15
 
+Drawn blocks
+------------
+
+Four blocks are drawn, each by its own gdstk script in ``layout/``. Each passes Magic's full rules
+and the kit's KLayout deck with no error and matches its schematic in LVS, in its own analog
+configuration. The figures come from ``signoff run signoff/romsi_core.toml``,
+``signoff/romsi_buffer.toml``, ``signoff/romsi_bias.toml`` and ``signoff/romsi_clkgen.toml``. The
+device count is netgen's, after parallel units are merged, and the wiring capacitance is the sum of
+every capacitance that the extraction adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Devices
+     - Ports
+     - Wiring capacitance (fF)
+   * - romsi_core
+     - 258.4 x 241.7
+     - 62457
+     - 75
+     - 17
+     - 1808
+   * - romsi_buffer
+     - 280.9 x 216.0
+     - 60655
+     - 53
+     - 6
+     - 3533
+   * - romsi_bias
+     - 79.7 x 135.2
+     - 10774
+     - 38
+     - 5
+     - 344
+   * - romsi_clkgen
+     - 145.4 x 159.9
+     - 23244
+     - 70
+     - 14
+     - 877
+
+.. image:: romsi_blocks_layout.png
+   :width: 100%
+
+From left to right: the core, the buffer, the bias and the clock generator, at one scale. The
+buffer's capacitance is mostly the fringe of its Miller and filter capacitors. ``doc/core_layout.rst``,
+``doc/buffer_layout.rst``, ``doc/bias_layout.rst`` and ``doc/clkgen_layout.rst`` describe each
+floorplan and the matching that it draws.
+
 What was not run
 ----------------
 
 - Mismatch is run for the offset alone (20 samples at tt). The other rows are nominal at each corner.
 - Noise is an estimate from .noise, as above.
-- The drawn core is extracted with capacitance only. The other blocks are schematics with junction
-  areas and estimated wire loads.
+- The drawn core, buffer, bias and clock generator are extracted with capacitance only. The Cref
+  and Cf banks and Cres are not drawn yet and are schematics with junction areas and estimated wire
+  loads, and the macro is not assembled, so no wire between blocks is extracted.
 - The sequencer's layout from the flow is checked by the router's DRC count and by static timing
   only. Its GDS was not run through Magic or KLayout DRC or through LVS.
 - Runs at further crossings of supply, temperature and process are recorded in ``doc/crossings.rst``.
