@@ -24,7 +24,7 @@ setcs sourcepath = ( $sourcepath '{root}' )
 # a failed operating point falls back to a transient one, which can leave a bias dead
 ERROR = re.compile(r"^\s*error\b|\berror:|source stepping failed|simulation interrupted|timestep too small",
                    re.IGNORECASE)
-BLOCKS = ["cref_bank", "cf_bank", "cres", "loop", "buffer", "bias", "timing", "reset"]
+BLOCKS = ["cref_bank", "cf_bank", "cres", "loop", "swing", "buffer", "bias", "timing", "reset"]
 
 # settings of the resistive deck
 # The model's vres is the pin voltage, Iref through Rsen in parallel with the 1 GOhm output
@@ -35,8 +35,8 @@ RESISTIVE_CREF = 0
 RESISTIVE_CF = 15
 ELECTRODE = 2e-12
 
-# deep overload of each sign, as benches/overload.sp runs it: (Cref code, Csen)
-OVERLOADS = ((80, 6e-12), (255, 0.7e-12))
+# deep overload of each sign, as benches/overload.sp and the swing block run take it
+OVERLOADS = decks.OVERLOADS
 
 
 class BenchError(Exception):

@@ -14,8 +14,7 @@ CF_CODES = [0, 1, 2, 4, 8, 16, 15, 31]
 CRES_LEVELS = (0.5, 0.9, 1.3)
 OUT_LEVELS = (0.6, 1.2)
 LOOP_STEPS = (-0.585, 0.0, 0.585)
-OVERLOAD_STEPS = (-1.8, 1.8)
-OVERLOAD_SENSOR = 4e-12
+OVERLOADS = ((80, 6e-12), (255, 0.7e-12))
 LOOP_STEP_CAPACITANCE = 2e-12
 LOOP_LOADS = 12e-12
 LOOP_FEEDBACK = 4e-12
@@ -23,6 +22,33 @@ PAD_LOADS = (0.0, 50e-12)
 TIMING_CSEN = 2e-12
 PERIOD = 66.6667e-6
 INTEGRATOR = 10e-12
+
+
+# bias, buffer, phases and core, shared by the loop and swing runs
+AMPLIFIER = """* supplies and references
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vvref vref 0 0.9
+Vvexc vexc 0 0.9
+Ven en 0 {dvdd}
+
+* bias and buffer as in the macro
+Xbias avdd 0 en ib_ota ib_buf romsi_bias
+Xbuffer avdd 0 out vout ib_buf en romsi_buffer
+Cload vout 0 2p
+
+* phases, phase 1 until 30 us with clk1a 50 ns ahead, phase 2 from 30.1 us
+Vclk1 clk1 0 pwl(0 {dvdd} 30u {dvdd} 30.01u 0)
+Vclk1_b clk1_b 0 pwl(0 0 30u 0 30.01u {dvdd})
+Vclk1a clk1a 0 pwl(0 {dvdd} 29.95u {dvdd} 29.96u 0)
+Vclk1a_b clk1a_b 0 pwl(0 0 29.95u 0 29.96u {dvdd})
+Vclk2 clk2 0 pwl(0 0 30.1u 0 30.11u {dvdd})
+Vclk2_b clk2_b 0 pwl(0 {dvdd} 30.1u {dvdd} 30.11u 0)
+
+* charge amplifier
+Xcore avdd 0 vref vexc n out out padtop ib_ota en clk1 clk1_b clk1a clk1a_b clk2 clk2_b clk1 romsi_core
+Cpadtop padtop 0 1p
+"""
 
 
 INTEGRATOR_LINES = f"""* hold N at vref with an ideal integrator
@@ -190,40 +216,8 @@ def loop(vdd, dvdd):
                  "meas tran area integ excursion from=30u to=63.7u",
                  f'echo "{step} $&reset_n $&reset_out $&final_n $&final_out $&area" >> loop.txt',
                  "destroy all"]
-    for step in OVERLOAD_STEPS:
-        rows += [f"alterparam step = {step}",
-                 f"alterparam sensor = {OVERLOAD_SENSOR}",
-                 "reset",
-                 "tran 20n 64u",
-                 "meas tran final_out find v(out) at=63.7u",
-                 "meas tran final_vout find v(vout) at=63.7u",
-                 f'echo "{step} $&final_out $&final_vout" >> swing.txt',
-                 "destroy all"]
     return f"""
-* supplies and references
-Vavdd avdd 0 {{vdd}}
-Vdvdd dvdd 0 {{dvdd}}
-Vvref vref 0 0.9
-Vvexc vexc 0 0.9
-Ven en 0 {{dvdd}}
-
-* bias and buffer as in the macro
-Xbias avdd 0 en ib_ota ib_buf romsi_bias
-Xbuffer avdd 0 out vout ib_buf en romsi_buffer
-Cload vout 0 2p
-
-* phases, phase 1 until 30 us with clk1a 50 ns ahead, phase 2 from 30.1 us
-Vclk1 clk1 0 pwl(0 {{dvdd}} 30u {{dvdd}} 30.01u 0)
-Vclk1_b clk1_b 0 pwl(0 0 30u 0 30.01u {{dvdd}})
-Vclk1a clk1a 0 pwl(0 {{dvdd}} 29.95u {{dvdd}} 29.96u 0)
-Vclk1a_b clk1a_b 0 pwl(0 0 29.95u 0 29.96u {{dvdd}})
-Vclk2 clk2 0 pwl(0 0 30.1u 0 30.11u {{dvdd}})
-Vclk2_b clk2_b 0 pwl(0 {{dvdd}} 30.1u {{dvdd}} 30.11u 0)
-
-* charge amplifier
-Xcore avdd 0 vref vexc n out out padtop ib_ota en clk1 clk1_b clk1a clk1a_b clk2 clk2_b clk1 romsi_core
-Cpadtop padtop 0 1p
-
+{AMPLIFIER}
 * ideal feedback capacitor, reset against vref in phase 1 and on out in phase 2
 * It stands in for the Cf bank, so that what the run finds on top of it belongs to the core.
 .model ideal_switch sw vt={{dvdd/2}} vh=0.01 ron=10 roff=1e13
@@ -232,21 +226,54 @@ Sreset bottom vref clk1 0 ideal_switch
 Samplify bottom out clk2 0 ideal_switch
 
 * N loads of the sweep's middle, Cp1 and Cref, and a charge step as the sensor gives it
-* The overload runs add 4 pF, so that N carries a 6 pF sensor at Cref 2 pF, and their steps ask
-* out for 0 V and 1.8 V. Near a rail the OTA's gain falls, so where out ends depends on how far N
-* is pushed, and the run pushes it as a sensor of 6 pF pushes it in the macro. The buffer is read
-* at the same moment, because near its floor it is still settling when phase 2 ends.
-.param step=0 sensor=0
+.param step = 0
 Cnode n 0 {LOOP_LOADS}
-Csensor n 0 {{max(sensor, 1e-18)}}
 Cstep n step {LOOP_STEP_CAPACITANCE}
 Vstep step 0 pwl(0 0 30.15u 0 30.2u {{step}})
 
-.save v(n) v(out) v(vout)
+.save v(n) v(out)
 
 .control
 echo "# step_v reset_n_v reset_out_v final_n_v final_out_v excursion_vs" > loop.txt
-echo "# step_v final_out_v final_vout_v" > swing.txt
+{chr(10).join(rows)}
+.endc
+.end
+"""
+
+
+def swing(vdd, dvdd):
+    rows = []
+    for code, csen in OVERLOADS:
+        rows += [f"alterparam csen = {csen}",
+                 "reset"]
+        rows += [f"alter vcref{bit} dc = {dvdd if value else 0}" for bit, value in zip(range(7, -1, -1), bits(code, 8))]
+        rows += ["tran 20n 64u",
+                 "meas tran final_out find v(out) at=63u",
+                 "meas tran final_vout find v(vout) at=63u",
+                 f'echo "{code} {csen} $&final_out $&final_vout" >> swing.txt',
+                 "destroy all"]
+    codes = "\n".join(f"Vcref{bit} cref{bit} 0 0" for bit in range(8))
+    return f"""
+{AMPLIFIER}
+* capacitor banks, Cf code 15
+Xcref avdd 0 dvdd 0 n vexc vref clk1 clk1_b clk2 clk2_b cref7 cref6 cref5 cref4 cref3 cref2 cref1 cref0
++ romsi_cref_bank
+Xcf avdd 0 dvdd 0 n out vref clk1 clk1_b clk2 clk2_b 0 dvdd dvdd dvdd dvdd romsi_cf_bank
+{codes}
+
+* sensor with its excitation step and Cp1
+* Near a rail the OTA's gain falls, so where out ends depends on how far the sensor pushes N, and
+* the banks take their values at the corner as in the macro. The buffer is read at the moment the
+* macro samples, because near its floor it is still settling when phase 2 ends.
+.param csen = 6p
+Vexcite excite_step 0 pwl(0 0 30.15u 0 30.2u 0.9)
+Csensor excite_step n {{csen}}
+Cp1 n 0 10p
+
+.save v(out) v(vout)
+
+.control
+echo "# cref_code csen_f final_out_v final_vout_v" > swing.txt
 {chr(10).join(rows)}
 .endc
 .end

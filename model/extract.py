@@ -171,18 +171,17 @@ def buffer(rows):
 
 
 def swing(rows, supply):
-    """Lowest vout and the headroom of the highest below avdd, from the overload runs of the loop.
+    """Lowest vout and the headroom of the highest below avdd, from the overload block runs.
 
-    Rows are (step, out, vout) at the end of phase 2. A positive step drives charge into N, so out
-    and vout fall, and a negative one drives them up.
+    Rows are (Cref code, Csen, out, vout) at the moment the macro samples, one run that overloads
+    the amplifier downwards and one upwards.
     """
-    steps = sorted(rows, key=lambda row: row[0])
-    if len(steps) != 2 or not steps[0][0] < 0 < steps[1][0]:
-        raise ExtractError("the overload runs need one step of each sign")
-    high, low = steps[0][2], steps[1][2]
+    if len(rows) != 2:
+        raise ExtractError(f"the overload runs give {len(rows)} rows, not one of each sign")
+    low, high = sorted(row[3] for row in rows)
     if not low < VREF - 0.3 or not high > VREF + 0.3:
-        raise ExtractError(f"vout at the overload steps ({low:.4g} and {high:.4g} V) does not leave "
-                           "the 0.6 to 1.2 V span, so the loop did not overload")
+        raise ExtractError(f"vout at the overload runs ({low:.4g} and {high:.4g} V) does not leave "
+                           "the 0.6 to 1.2 V span on both sides, so the amplifier did not overload")
     return {"swing_low": low, "swing_headroom": supply - high}
 
 
@@ -275,7 +274,7 @@ def parameters(folder):
     result.update(loop(rows("loop", 6), core))
     buffer_rows = rows("buffer", 2)
     result.update(buffer(buffer_rows))
-    result.update(swing(rows("swing", 3), max(row[0] for row in buffer_rows)))
+    result.update(swing(rows("swing", 4), max(row[0] for row in buffer_rows)))
     result.update(bias(rows("bias", 2)))
     result["n_parasitic"] = core + cref_parasitic + cf_parasitic + cres_parasitic
     result.update(reset(rows("reset", 5), result))

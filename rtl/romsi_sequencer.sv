@@ -1,6 +1,8 @@
 // ROMSI wake-up sequencer
 
-`timescale 1ns/1ps
+// Keep a precision of 1 ns. The Icarus co-simulation shim voids a run when ngspice steps back by
+// more than one precision tick, and ngspice can step back by about 100 ps after an output event.
+`timescale 1ns/1ns
 
 module romsi_sequencer (
     input  logic       clk,

@@ -121,7 +121,7 @@ def test_buffer_offset_and_gain():
 
 
 def test_swing_from_the_overload_runs_in_either_order():
-    for order in (rows("swing", 3), list(reversed(rows("swing", 3)))):
+    for order in (rows("swing", 4), list(reversed(rows("swing", 4)))):
         figures = extract.swing(order, 1.8)
         assert figures["swing_low"] == pytest.approx(0.141)
         assert figures["swing_headroom"] == pytest.approx(0.21)
@@ -129,12 +129,14 @@ def test_swing_from_the_overload_runs_in_either_order():
 
 def test_overload_runs_that_stay_in_the_span_fail():
     with pytest.raises(extract.ExtractError):
-        extract.swing([[-1.8, 1.0, 1.0], [1.8, 0.8, 0.8]], 1.8)
+        extract.swing([[80, 6e-12, 0.8, 0.8], [255, 7e-13, 1.0, 1.0]], 1.8)
 
 
 def test_overload_runs_of_one_sign_fail():
     with pytest.raises(extract.ExtractError):
-        extract.swing([[1.8, 0.131, 0.141], [1.8, 0.131, 0.141]], 1.8)
+        extract.swing([[80, 6e-12, 0.131, 0.141], [80, 6e-12, 0.131, 0.141]], 1.8)
+    with pytest.raises(extract.ExtractError):
+        extract.swing([[80, 6e-12, 0.131, 0.141]], 1.8)
 
 
 def test_inverting_buffer_fails():

@@ -8,7 +8,7 @@ The first extraction of the drawn core moved the transfer at tt from a gain erro
 schematic to -0.72%, and the largest Csen recovery error from 9.9 to 15.2 fF. Both rows were still
 met, and the INL stayed under 0.01% of span. The runs were::
 
-    signoff sim signoff/romsi.toml transfer --corner tt --out build/lead/x_transfer
+    signoff sim signoff/romsi.toml transfer --corner tt --out build/work/transfer/x_transfer
 
 Taking the six extracted capacitors between g or n and out, fb or padtop out of that run's netlist
 gave back the schematic's span (0.5831 V against 0.5807 V), while taking out every other wiring
@@ -29,4 +29,4 @@ Fix
 The switch rows now order their tracks so that g lies between the supply and vref, and n between
 vref and vexc, with fb on the far side. The extraction gives 1.7 fF from fb to g (mostly the
 switch's own contact stubs) and 0.26 fF from fb to n. The same bench now gives a gain error of
--0.52% and a Csen error of 12.5 fF (``--out build/lead/x3_transfer``).
+-0.52% and a Csen error of 12.5 fF (``--out build/work/transfer/x3_transfer``).

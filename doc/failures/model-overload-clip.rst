@@ -12,7 +12,7 @@ Attempts
 --------
 1. The OTA's phase-2 limits were taken from two overload steps of the loop run (charge asking for
    1 V beyond vref each way), and the buffer's DC sweep was read at those levels. The model bench at
-   tt (``build/work/lead/model_tt``) gave 0.0997 V against 0.1409 V of the transistors, 41.2 mV,
+   tt (``signoff sim signoff/romsi.toml model --corner tt``) gave 0.0997 V against 0.1409 V of the transistors, 41.2 mV,
    against the 5 mV of the project's overload row. The high side agreed within 0.4 mV, because there
    the buffer's own swing (1.59 V) is reached first.
 2. A run of ``benches/overload.sp`` at tt with out saved showed out at 0.131 V and N 22 mV above
@@ -20,6 +20,10 @@ Attempts
    rail the OTA loses gain, so where out ends depends on how far N is pushed. The buffer's DC sweep
    gives 0.129 V for an input of 0.131 V, but vout was 0.141 V, because the buffer, whose tail has
    little headroom at that input, is still settling when phase 2 ends.
+3. The loop run was given the loading of a 6 pF sensor at Cref 2 pF (4 pF more on N) and a charge
+   that asks for 0 V, and for 1.8 V on the high side, with out and vout read together at the end of
+   phase 2. The model bench gave 1.6 mV at tt, but 22.4 mV at slow, because the loop run's ideal
+   capacitors do not follow the MIM corner, so N was not pushed as far as in the macro.
 
 Cause
 -----
@@ -28,9 +32,11 @@ the N excursion that the sensor causes, and by the buffer's settling within phas
 
 Fix
 ---
-The loop run gives its overload steps the loading of a 6 pF sensor at Cref 2 pF (4 pF more on N)
-and a charge that asks for 0 V, and for 1.8 V on the high side, and reads out and vout together at
-the end of phase 2. swing_low and swing_headroom come from that vout. The model bench at tt then
-gave 0.1432 V against 0.1448 V of the transistors and 1.5899 V against 1.5912 V on the high side,
-1.6 mV at worst (``build/work/lead/model_tt``). A deeper overload than the row's ends somewhat lower
-than swing_low, which the model does not follow, and the model README says so.
+A block run of its own, swing, holds the charge amplifier with both banks at Cf code 15, the
+buffer and the bias, driven by ideal phase sources. A 6 pF sensor at Cref code 80, and 0.7 pF at
+code 255, is stepped by 0.9 V into N with Cp1 = 10 pF, and out and vout are read at the moment the
+macro samples. swing_low and swing_headroom come from that vout, with the banks at their corner
+values. The model bench (``signoff sim signoff/romsi.toml model --corner CORNER``) then gave
+0.68 mV at tt and 1.517 mV at slow (0.2177 V from the model against 0.2192 V from the transistors
+on the low side), against the 5 mV of the project's overload row. An overload other than these two
+ends somewhat off the clip level, which the model does not follow, and the model README says so.

@@ -24,3 +24,14 @@ Fix
 The adc_bridge delays were raised to 1 ns, and the slow deck then ran with no time reversal. A
 `timescale of 1ns/1ns, which makes the tick 1 ns, also removed it in a separate run, but the
 sequencer keeps 1ns/1ps.
+
+Recurrence
+----------
+
+With the bias, buffer and clock generator drawn and extracted, the reset run of the model bench at
+slow (``signoff sim signoff/romsi.toml model --corner slow``) printed "Error: time reversal
+(0.000400011439->0.0004000113624)" 11 ns after the clock edge at which valid rises. ngspice had
+stepped back by 77 ps, far more than the 1 ps tick. A bridge delay of 0.5 or 2 ns also removed it
+from that run, but only by moving the timesteps, so the sequencer now has a `timescale of 1ns/1ns.
+Its tick of 1 ns covers such a step back, and the sequencer, which holds no delays, behaves the
+same. The reset run then passed at slow, and the logic bench gave 0 failures in 91 checks.

@@ -81,8 +81,9 @@ def main():
     write("loop.txt", "an OTA gain of 3000, a loop time of 1 us and 4 fF on top of Cf",
           ["# step_v reset_n_v reset_out_v final_n_v final_out_v excursion_vs"] + rows)
 
-    write("swing.txt", "vout at the overload steps of 0.141 and 1.59 V",
-          ["# step_v final_out_v final_vout_v", f"-1.8 1.74 {VOUT_HIGH}", f"1.8 0.131 {VOUT_LOW}"])
+    write("swing.txt", "vout at the overload runs of 0.141 and 1.59 V",
+          ["# cref_code csen_f final_out_v final_vout_v", f"80 6e-12 0.131 {VOUT_LOW}",
+           f"255 7e-13 1.74 {VOUT_HIGH}"])
 
     write("buffer.txt", "a buffer offset of -0.3 mV, a gain of 1.0005 and a swing of 0.05 to 1.6 V",
           ["# input_v output_v"]

@@ -113,7 +113,7 @@ signoff starts from `make` use it too. `make plots` adds matplotlib 3.10.8 to it
 
 Convert the eight-point Csen sweep at tt and print Vout with the recovered Csen. This works in a
 fresh clone with nothing run before it, because it builds the Python environment, the banks, the
-sequencer and the core layout first:
+sequencer and the block layouts first:
 
     make sweep
 
@@ -121,7 +121,8 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-Draw the core and write build/layout/romsi_core.gds (CI does this before every run):
+Draw the core, buffer, bias and clock generator into build/layout/NAME.gds (CI does this before
+every run):
 
     make layout
 
@@ -132,6 +133,11 @@ Print Vout and the recovered Csen of the real-number model for your own codes an
 or, in resistive mode, for your own vres values:
 
     make model MODE=1 VRES="0.5 1.3" CREF=0 CF=15
+
+The model prints nine Csen points in 0.08 s. The transistor sweep of eight points at tt
+(`signoff sim signoff/romsi.toml transfer --corner tt`) took 350 s on one thread here, with other
+simulations sharing the machine. A sample outside the linear span is printed as clipped, with no
+recovered value.
 
 Route the sequencer in the stock flow and print its DRC count and its setup and hold slack:
 
@@ -175,8 +181,8 @@ the default code 2 flags edge 6.
 | model/ | romsi.sv, the real-number model, with its parameter extraction and the model bench |
 | flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | ngspice decks, the testbench fixture, the sequencer co-simulation harness, the Icarus benches of the sequencer and `measure.py` |
-| layout/ | `romsi_core.py`, the gdstk script that draws the core, and `plot_core.py`, which renders it |
+| layout/ | `devices.py`, the device and wiring helpers, one gdstk script a drawn block (`romsi_core.py`, `romsi_buffer.py`, `romsi_bias.py`, `romsi_clkgen.py`), and `plot_blocks.py`, which renders them |
 | tools/ | the gm/ID table builder, the bank netlist writer and the datasheet plot script |
-| signoff/ | the two configurations, the locked limits copies and the pending list |
+| signoff/ | the five configurations, the locked limits copies and the pending list |
 | tests/ | unit tests of the measurement script, and the planted faults in `faults/` |
 | doc/ | datasheet and its plots, design review, crossing runs, block figures, the layout plot and design failure notes |

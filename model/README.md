@@ -51,10 +51,12 @@ below the brown-out level.
 
 vout is clipped to swing_low and avdd - swing_headroom, the levels at which the transistors end
 phase 2 in a deep overload. Near the low rail the OTA loses gain and the buffer is still settling
-when phase 2 ends, so these are not static limits of either block. They are read at the end of
-phase 2 from the charge amplifier and the buffer together, with N loaded as by a 6 pF sensor at
-Cref 2 pF and Cf 4 pF and a charge that asks for 0 V (and, on the high side, for 1.8 V). A deeper
-overload pushes N further and ends somewhat lower than swing_low, which the model does not follow.
+when phase 2 ends, so these are not static limits of either block. They are read from a block run
+of the charge amplifier with both banks, the buffer and ideal phase sources, at the moment the
+macro samples, with a 6 pF sensor at Cref code 80 (and 0.7 pF at code 255 on the high side), Cf
+code 15 and Cp1 = 10 pF. How far the amplifier ends beyond its span depends on how far the sensor
+pushes N, so an overload other than these two ends somewhat off the clip level, which the model
+does not follow.
 While the model clips, its internal signal `clipped` is high, and `make model` prints such a
 sample as clipped, with no recovered Csen or vres.
 
@@ -105,7 +107,7 @@ tt.
 | reset_charge | charge left on N as Sbp and Sfb open | macro converting zero charge (no sensor, Cref code 0, Cf code 15) |
 | float_gap, excite_resistance | float time of N, float_gap + excite_resistance x (Cp2 + Csen) | clock generator and core, padtop deficit from clk1a to the sample at Cp2 of 0 and 50 pF |
 | buffer_offset, buffer_gain | buffer output against input around 0.9 V | buffer with its bias, DC sweep |
-| swing_low, swing_headroom | lowest vout, and headroom of the highest below avdd, in a deep overload | charge amplifier and buffer at the end of phase 2, with N loaded as by a 6 pF sensor, at a charge that asks for 0 V and for 1.8 V |
+| swing_low, swing_headroom | lowest vout, and headroom of the highest below avdd, in a deep overload | charge amplifier with both banks and the buffer, at the moment the macro samples, with a 6 pF sensor at Cref 80 and 0.7 pF at Cref 255 |
 | brownout | lowest avdd that holds the OTA bias within 10% | bias DC sweep of avdd |
 
 The bias, buffer and core runs use the same netlists as the transistor benches, including the
