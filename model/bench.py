@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 # keep the project tree free of bytecode, since a bench writes only into its own run folder
 sys.dont_write_bytecode = True
@@ -25,6 +26,11 @@ setcs sourcepath = ( $sourcepath '{root}' )
 ERROR = re.compile(r"^\s*error\b|\berror:|source stepping failed|simulation interrupted|timestep too small",
                    re.IGNORECASE)
 BLOCKS = ["cref_bank", "cf_bank", "cres", "loop", "swing", "buffer", "bias", "timing", "reset"]
+
+# ngspice runs at once, each on one thread
+# The sweeps take longest, so they start first, and the bench then lasts about as long as the
+# transfer sweep.
+WORKERS = 4
 
 # settings of the resistive deck
 # The model's vres is the pin voltage, Iref through Rsen in parallel with the 1 GOhm output
@@ -55,13 +61,17 @@ def report(text):
     print(f"model: {text}", flush=True)
 
 
-def run_ngspice(folder, name, deck):
+def write_deck(folder, name, deck):
+    """Write a deck and its folder's .spiceinit, before any run in that folder starts."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT.format(root=ROOT))
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
+    return folder, name
+
+
+def run_ngspice(folder, name):
     log = os.path.join(folder, f"{name}.log")
     start = time.monotonic()
     with open(log, "w") as handle:
@@ -75,6 +85,17 @@ def run_ngspice(folder, name, deck):
     report(f"{name} ran in {time.monotonic() - start:.0f} s")
 
 
+def run_all(runs):
+    """Run written decks, WORKERS at a time in the order given, and fail on any failed run.
+
+    Every run ends before the first failure is raised, so no ngspice outlives the bench.
+    """
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(run_ngspice, folder, name) for folder, name in runs]
+    for future in futures:
+        future.result()
+
+
 def compile_sequencer(folder):
     target = os.path.join(folder, "romsi_sequencer.vvp")
     command = ["iverilog", "-g2012", "-o", target, os.path.join(ROOT, "rtl", "romsi_sequencer.sv")]
@@ -83,32 +104,43 @@ def compile_sequencer(folder):
     return target
 
 
-def simulate_blocks(settings, folder, sequencer):
+def block_runs(settings, folder, sequencer):
     vdd, dvdd = float(settings["vdd"]), float(settings["dvdd"])
+    runs = []
     for name in BLOCKS:
         body = getattr(decks, name)(vdd, dvdd)
         deck = decks.block_deck(name, body, settings["header"], settings["netlist"], sequencer)
-        run_ngspice(folder, name, deck)
+        runs.append(write_deck(folder, name, deck))
+    return runs
 
 
-def simulate_sweep(settings, folder, name, sequencer):
+def sweep_run(settings, folder, name, sequencer):
     deck = decks.sweep_deck(name, settings["header"], settings["netlist"], sequencer)
-    run_ngspice(folder, name, deck)
-    return extract.read_rows(os.path.join(folder, f"{name}_samples.txt"), 3)
+    return write_deck(os.path.join(folder, name), name, deck)
 
 
-def simulate_overload(settings, folder, sequencer):
-    """Transistor rows (Csen, Vout, valid) of benches/overload.sp at each entry of OVERLOADS."""
+def sweep_rows(folder, name):
+    return extract.read_rows(os.path.join(folder, name, f"{name}_samples.txt"), 3)
+
+
+def overload_runs(settings, folder, sequencer):
+    """Runs of benches/overload.sp at each entry of OVERLOADS."""
     deck = decks.sweep_deck("overload", settings["header"], settings["netlist"], sequencer)
-    rows = []
+    runs = []
     for code, csen in OVERLOADS:
         setting = deck.replace("alterparam cref_code = 80", f"alterparam cref_code = {code}")
         setting = setting.replace("alterparam csen = 6e-12", f"alterparam csen = {csen:.6e}")
         if code != 80 and setting == deck:
             raise BenchError("benches/overload.sp no longer sets cref_code and csen as the bench expects")
-        run_folder = os.path.join(folder, f"overload_{code}")
-        run_ngspice(run_folder, "overload", setting)
-        rows += extract.read_rows(os.path.join(run_folder, "overload_samples.txt"), 3)
+        runs.append(write_deck(os.path.join(folder, f"overload_{code}"), "overload", setting))
+    return runs
+
+
+def overload_rows(folder):
+    """Transistor rows (Csen, Vout, valid) of the overload runs."""
+    rows = []
+    for code, _ in OVERLOADS:
+        rows += extract.read_rows(os.path.join(folder, f"overload_{code}", "overload_samples.txt"), 3)
     return rows
 
 
@@ -123,9 +155,16 @@ def main():
     report(f"corner {corner}, avdd {settings['vdd']} V, runs in {folder}")
     sequencer = compile_sequencer(folder)
 
-    # block runs and parameters
+    # transistor runs, the longest first
     blocks = os.path.join(folder, "blocks")
-    simulate_blocks(settings, blocks, sequencer)
+    transistors = os.path.join(folder, "transistors")
+    runs = [sweep_run(settings, transistors, "transfer", sequencer),
+            sweep_run(settings, transistors, "resistive", sequencer)]
+    runs += overload_runs(settings, transistors, sequencer)
+    runs += block_runs(settings, blocks, sequencer)
+    run_all(runs)
+
+    # parameters from the block runs
     parameters = os.path.join(folder, f"romsi_{corner}.params")
     values = extract.write_parameters(blocks, parameters, f"python3 model/bench.py at {corner}")
     for name in extract.NAMES:
@@ -135,8 +174,7 @@ def main():
     avdd = float(settings["vdd"])
     model_rows = sweep.run(parameters, os.path.join(folder, "icarus"), sweep.TRANSFER_CSEN, avdd=avdd)
     report("model swept over Csen in Icarus")
-    transistors = os.path.join(folder, "transistors")
-    transistor_rows = simulate_sweep(settings, transistors, "transfer", sequencer)
+    transistor_rows = sweep_rows(transistors, "transfer")
     figures = extract.compare(model_rows, transistor_rows)
     for csen, model, transistor, difference in figures["points"]:
         report(f"Csen {csen * 1e12:.4f} pF, model {model:.5f} V, transistors {transistor:.5f} V, "
@@ -148,7 +186,7 @@ def main():
                       RESISTIVE_CREF, RESISTIVE_CF, avdd, mode=1, electrode=ELECTRODE)
     model_rows = [[rsen, vout, valid] for rsen, (_, vout, valid, _) in zip(sweep.RESISTIVE_RSEN, swept)]
     report("model swept over vres in Icarus")
-    transistor_rows = simulate_sweep(settings, transistors, "resistive", sequencer)
+    transistor_rows = sweep_rows(transistors, "resistive")
     resistive = extract.compare(model_rows, transistor_rows, "Rsen")
     for rsen, model, transistor, difference in resistive["points"]:
         report(f"Rsen {rsen * 1e-3:.3f} kOhm, model {model:.5f} V, transistors {transistor:.5f} V, "
@@ -162,7 +200,7 @@ def main():
             raise BenchError(f"the model does not clip at Cref {code} and Csen {csen * 1e12:g} pF")
         model_rows += [row[:3] for row in rows]
     report("model run at a deep overload of each sign in Icarus")
-    transistor_rows = simulate_overload(settings, transistors, sequencer)
+    transistor_rows = overload_rows(transistors)
     overload = extract.compare(model_rows, transistor_rows)
     for csen, model, transistor, difference in overload["points"]:
         report(f"overload at Csen {csen * 1e12:.4f} pF, model {model:.5f} V, transistors {transistor:.5f} V, "

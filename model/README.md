@@ -117,19 +117,22 @@ absorbed.
 
 ## The model bench
 
-signoff runs `model/bench.py` at tt and at slow, the corners of rows model_agreement and
-model_resistive_agreement. The bench runs the block decks of `decks.py` and writes the parameters
-with `extract.py`. It then sweeps the model in Icarus with `romsi_sweep_tb.sv` over the eight Csen
-values of the transfer bench and over the eight Rsen values of the resistive bench, and runs both
-decks on the transistors itself, unchanged but for their includes. It prints model.error_mv and
-model.resistive_error_mv, the largest difference of each sweep. The model's vres is the pin voltage
-of the resistive bench, 10 uA through Rsen in parallel with the 1 GOhm output resistance of the
-current reference. A corner takes about nine minutes.
+signoff runs `model/bench.py` at tt and at slow, the corners of rows model_agreement,
+model_resistive_agreement and model_overload_agreement. The bench writes the block decks of
+`decks.py` and the transistor decks (the transfer and resistive benches, and the overload bench at
+Cref 80 with 6 pF and at Cref 255 with 0.7 pF, unchanged but for their includes) and runs them four
+at a time, each ngspice on one thread, the sweeps first. It then writes the parameters with
+`extract.py` and runs the model in Icarus with `romsi_sweep_tb.sv` over the same eight Csen values,
+eight Rsen values and two overloads. It prints model.error_mv, model.resistive_error_mv and
+model.overload_error_mv, the largest difference of each. The model's vres is the pin voltage of the
+resistive bench, 10 uA through Rsen in parallel with the 1 GOhm output resistance of the current
+reference.
 
-| corner | model.error_mv | model.resistive_error_mv | limit |
+| corner | model.error_mv | model.resistive_error_mv | model.overload_error_mv |
 |---|---|---|---|
-| tt | 0.088 mV | 0.165 mV | 2 mV |
-| slow | 0.180 mV | 0.264 mV | 2 mV |
+| tt | 0.132 mV | 0.251 mV | 0.682 mV |
+| slow | 0.094 mV | 0.401 mV | 1.517 mV |
+| limit | 2 mV | 2 mV | 5 mV |
 
 These figures come from the `.ci/run` that the project README's Results section names. A run of one
 corner by hand gives the same bench:
