@@ -157,10 +157,10 @@ never limits the clock. The clock rate of the macro itself is 15 kHz.
 .. image:: wakeup.png
    :width: 100%
 
-The wake-up above is a transistor-level run at tt with the extracted core, hold-off code 2 and
-Csen = 0.7 pF (``signoff sim benches/datasheet.toml curve_wakeup --corner tt``). The avdd current is
-plotted from a run with gear integration. It is 0.34 nA in power-down and 6.9 uA while converting,
-with a spike at each clock edge that the plot clips.
+The wake-up above is a transistor-level run at tt with the drawn blocks extracted, hold-off code 2
+and Csen = 0.7 pF (``signoff sim benches/datasheet.toml curve_wakeup --corner tt``). The avdd
+current is plotted from a run with gear integration. It is 0.90 nA in power-down and 10.1 uA while
+converting, with a spike at each clock edge that the plot clips.
 
 Recovering Csen and choosing codes
 ----------------------------------
@@ -177,14 +177,14 @@ so that the whole range keeps Vout between 0.6 and 1.2 V, that is Cf at least
 which leaves margin for the spread of the MIM capacitors over the corners. Because the bank units
 move with process, the slope of Vout against Csen spreads by about -12% to +14% over the corners,
 so calibrate the gain once against a known capacitance where the absolute value matters. At tt the
-nominal equation recovers Csen within 13.8 fF over the 0.7 to 3.3 pF sweep.
+nominal equation recovers Csen within 15.0 fF over the 0.7 to 3.3 pF sweep.
 
 .. image:: transfer.png
    :width: 100%
 
-The transfer above is Vout of the eight-point Csen sweep at tt, slow and fast with Cref 80 and Cf 15,
-on the extracted core, and below it the residue from the best-fit line in % of the 0.6 V span. It
-comes from ``signoff sim signoff/romsi.toml transfer --corner C`` at each corner.
+The transfer above is Vout of the eight-point Csen sweep at tt, slow and fast with Cref 80 and Cf
+15, with the drawn blocks extracted, and below it the residue from the best-fit line in % of the 0.6
+V span. It comes from ``signoff sim signoff/romsi.toml transfer --corner C`` at each corner.
 
 Resistive-sensor mode
 ---------------------
@@ -222,10 +222,10 @@ hold-off of at least two cycles lets vres recover from the first charge that Cre
 .. image:: resistive.png
    :width: 100%
 
-The resistive transfer above is Vout of the eight-point Rsen sweep at tt, Iref = 10 uA, with a
-2 pF electrode and its 10 nS shunt left on the pads, on the extracted core, and below it the
-residue from the best-fit line. It comes from ``signoff sim signoff/romsi.toml resistive --corner tt``.
-The 1 kHz sweep from 0.5 to 1.3 MOhm at Iref = 1 uA is recorded, at each corner, in
+The resistive transfer above is Vout of the eight-point Rsen sweep at tt, Iref = 10 uA, with a 2 pF
+electrode and its 10 nS shunt left on the pads, with the drawn blocks extracted, and below it the
+residue from the best-fit line. It comes from ``signoff sim signoff/romsi.toml resistive --corner
+tt``. The 1 kHz sweep from 0.5 to 1.3 MOhm at Iref = 1 uA is recorded, at each corner, in
 ``doc/resistive_sweep.rst``.
 
 Electrical characteristics
@@ -253,62 +253,62 @@ schematics, "schematic" the schematics alone, and "model" the real-number model.
    * - Vout at Csen = 3.3 pF
      - 0.489
      - 0.611
-     - 0.714
+     - 0.715
      - V
      - extracted, ``transfer``
    * - Vout at Csen = 0.7 pF
      - 1.154
-     - 1.193
+     - 1.192
      - 1.227
      - V
      - extracted, ``transfer``
    * - Nonlinearity (INL)
-     - 0.0059
-     - 0.0080
-     - 0.0085
+     - 0.0136
+     - 0.0157
+     - 0.0157
      - % of span
      - best-fit line over eight Csen values from 0.7 to 3.3 pF, extracted, ``transfer``
    * - Gain error
-     - -12.3
-     - -0.5
+     - -12.4
+     - -0.6
      - 13.7
      - %
      - slope against 0.9 V / Cf, extracted, ``transfer``
    * - Csen recovery error
      -
-     - 13.8
+     - 15.0
      -
      - fF
      - nominal equation at tt only, extracted, ``transfer``
    * - Parasitic shift
-     - 0.109
-     - 0.112
-     - 0.137
+     - 0.146
+     - 0.151
+     - 0.177
      - % of span
      - Cp1 from 0 to 10 pF and Cp2 from 0 to 50 pF, Csen 0.7 and 3.3 pF, extracted, ``parasitics``
    * - Offset, Vout - Vref at Csen = Cref
-     - -0.53
-     - 1.49
-     - 3.52
+     - 0.50
+     - 1.57
+     - 2.64
      - mV
      - mean and mean -3 and +3 sigma of 20 mismatch samples at tt, untrimmed, extracted,
        ``offset``
    * - Input-referred noise
-     - 1.27
-     - 1.42
-     - 1.62
+     - 0.88
+     - 1.02
+     - 1.18
      - fF rms
      - estimate from .noise, extracted, ``noise``
    * - Span over noise
-     - 66.5
-     - 67.5
-     - 68.2
+     - 72.0
+     - 73.2
+     - 74.3
      - dB
      - Cp1 = 0, estimate from .noise, extracted, ``noise``
    * - First flagged sample error
      - 0.0017
-     - 0.0050
-     - 0.0050
+     - 0.0017
+     - 0.0017
      - % of span
      - against the settled value, Csen 0.7 pF, hold-off codes 0 and 3, extracted, ``wake``
    * - First flagged edge at hold-off code 3
@@ -318,81 +318,94 @@ schematics, "schematic" the schematics alone, and "model" the real-number model.
      - edge
      - extracted, ``wake``
    * - Error after a code change
-     - 0.0002
-     - 0.0020
-     - 0.0031
+     - 0.0018
+     - 0.0028
+     - 0.0049
      - % of span
      - first sample after a change while clk is high, 2 us before it falls, extracted,
        ``code_change``
    * - Resistive nonlinearity (INL)
-     - 0.0039
-     - 0.0074
-     - 0.0084
+     - 0.0030
+     - 0.0038
+     - 0.0099
      - % of span
      - mode high, eight Rsen values from 50 to 130 kOhm at Iref = 10 uA, Cref 0, Cf 15, extracted,
        ``resistive``
    * - Resistive gain error
+     - -0.74
      - -0.60
-     - -0.53
-     - -0.53
+     - -0.56
      - %
      - slope against Cres x Iref / Cf, extracted, ``resistive``
    * - Rsen recovery error
      -
-     - 0.42
+     - 0.46
      -
      - % of 80 kOhm
      - nominal equation at tt only, extracted, ``resistive``
    * - First sample after a mode change
-     - 0
      - 0.0017
-     - 0.0017
+     - 0.0033
+     - 0.0033
      - % of span
      - resistive wake-up at 130 kOhm after a capacitive burst, hold-off code 0, extracted,
        ``mode_change``
    * - Active power
      -
-     - 13.08
+     - 18.56
      -
      - uW
      - every supply and reference, tt only, extracted, ``power``
    * - Power-down current on avdd
-     - 0.28
-     - 0.52
-     - 1.01
+     - 0.92
+     - 1.45
+     - 2.20
      - nA
      - clock running, extracted, ``powerdown``
+   * - Power-down current on dvdd
+     - 1.58
+     - 1.78
+     - 2.95
+     - nA
+     - clock running, the macro alone with the sequencer on its own supply, extracted, ``powerdown``
    * - OTA phase margin
-     - 84.9
-     - 85.6
-     - 85.6
+     - 83.1
+     - 83.8
+     - 83.8
      - deg
      - worst of both phases and Cp1 of 0 and 10 pF, extracted, ``ota_loop``
    * - Buffer phase margin
-     - 70.7
-     - 75.4
-     - 77.5
+     - 73.0
+     - 73.5
+     - 73.6
      - deg
-     - 2 pF load, schematic, ``buffer_loop``
+     - 2 pF load, extracted, ``buffer_loop``
    * - Bias start-up
-     - 8.5
-     - 9.6
-     - 10.7
+     - 9.3
+     - 10.6
+     - 12.0
      - us
-     - to 90% of the final current, schematic, ``startup``
+     - to 90% of the final current, extracted, ``startup``
    * - Model against transistors
      -
-     - 0.088
-     - 0.180
+     - 0.132
+     - 0.132
      - mV
      - largest difference over the eight-point Csen sweep, tt and slow only, model and extracted,
        ``model``
    * - Model against transistors, resistive
      -
-     - 0.165
-     - 0.264
+     - 0.251
+     - 0.401
      - mV
      - largest difference over the eight-point Rsen sweep, tt and slow only, model and extracted,
+       ``model``
+   * - Model against transistors, overload
+     -
+     - 0.682
+     - 1.517
+     - mV
+     - Cref 80 with a 6 pF sensor and Cref 255 with 0.7 pF, tt and slow only, model and extracted,
        ``model``
    * - Sequencer setup slack
      - 12.59
@@ -425,8 +438,9 @@ Icarus. It contains the sequencer RTL unchanged and takes the digital pins, the 
 reference voltages as real values, and the sensor as real values (Csen, Gs, Cp1, Cp2, and vres in
 resistive mode). The model bench takes its parameters, Cres among them, from block runs at the
 same corner and compares the model with the transistors over the Csen sweep, where they differ by
-at most 0.088 mV at tt and 0.180 mV at slow, and over the Rsen sweep of the resistive mode, where
-they differ by at most 0.165 mV at tt and 0.264 mV at slow.
+at most 0.132 mV at tt and 0.094 mV at slow, over the Rsen sweep of the resistive mode, where they
+differ by at most 0.251 mV at tt and 0.401 mV at slow, and at a deep overload of each sign, where
+they differ by at most 0.68 mV at tt and 1.52 mV at slow.
 ``model/README.md`` gives its equations and parameters. Print Vout and the recovered Csen for your
 own codes with the parameters extracted at tt (``model/romsi_tt.params``) with
 
@@ -488,9 +502,9 @@ every capacitance that the extraction adds.
    :width: 100%
 
 From left to right: the core, the buffer, the bias and the clock generator, at one scale. The
-buffer's capacitance is mostly the fringe of its Miller and filter capacitors. ``doc/core_layout.rst``,
-``doc/buffer_layout.rst``, ``doc/bias_layout.rst`` and ``doc/clkgen_layout.rst`` describe each
-floorplan and the matching that it draws.
+buffer's capacitance is mostly the fringe of its Miller and filter capacitors.
+``doc/core_layout.rst``, ``doc/buffer_layout.rst``, ``doc/bias_layout.rst`` and
+``doc/clkgen_layout.rst`` describe each floorplan and the matching that it draws.
 
 What was not run
 ----------------
@@ -503,4 +517,5 @@ What was not run
 - The sequencer's layout from the flow is checked by the router's DRC count and by static timing
   only. Its GDS was not run through Magic or KLayout DRC or through LVS.
 - Runs at further crossings of supply, temperature and process are recorded in ``doc/crossings.rst``.
-  Every figure there meets its limit. The 1 kHz resistive sweep was run at tt, slow and fast only.
+  Every figure there meets its limit. They were not run again with the drawn buffer and clock
+  generator. The 1 kHz resistive sweep was run at tt, slow and fast only.

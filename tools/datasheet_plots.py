@@ -300,7 +300,7 @@ def plot_transfer(runs, output):
     upper.plot(every * 1e12, VREF + (CREF - every) * VEXC / CF, "--", color="black", linewidth=0.8,
                label="ideal", zorder=3)
     upper.set_ylabel("Vout (V)")
-    upper.set_title("Transfer, Cref code 80 (2 pF), Cf code 15 (4 pF), extracted core")
+    upper.set_title("Transfer, Cref code 80 (2 pF), Cf code 15 (4 pF), drawn blocks extracted")
     upper.legend(loc="upper right")
     lower.axhline(0, color="gray", linewidth=0.8)
     lower.set_ylabel("INL (% of 0.6 V)")
@@ -340,7 +340,7 @@ def plot_noise(runs, output):
     right.set_ylabel(r"input-referred (aF/$\sqrt{\mathrm{Hz}}$)")
 
     axes.set_title("Noise estimate from .noise, not a periodic noise analysis\n"
-                   "tt, Csen 2 pF, Cp1 10 pF, Cp2 50 pF, extracted core")
+                   "tt, Csen 2 pF, Cp1 10 pF, Cp2 50 pF, drawn blocks extracted")
     axes.text(0.03, 0.05, f"with CDS over {CDS_DELAY * 1e6:.1f} us: {cin:.2f} fF rms input-referred",
               transform=axes.transAxes)
     axes.legend(loc="upper right")
@@ -405,7 +405,7 @@ def plot_resistive(runs, output):
                label="ideal, Cres 3 pF", zorder=3)
     upper.set_ylabel("Vout (V)")
     upper.set_title(f"Resistive transfer, Iref {IREF * 1e6:g} uA, Cref code 0, Cf code 15 (4 pF)\n"
-                    "15 kHz, 2 pF electrode on the pads, extracted core")
+                    "15 kHz, 2 pF electrode on the pads, drawn blocks extracted")
     upper.legend(loc="upper left")
 
     # show vres on the top axis

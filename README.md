@@ -32,39 +32,43 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 
 ## Results
 
-Figures from one `.ci/run` of commit 9f4da20 on a clean clone with an empty HOME, which ran
-`signoff run signoff/romsi.toml` and `signoff run signoff/romsi_core.toml` in 1225 s. Every bench
-that holds the core simulates the extraction of the drawn romsi_core (capacitance only), with the
-other blocks from their schematics, with junction areas and estimated wire loads. `buffer_loop` and
-`startup` hold no core and are schematic alone. The worst figure is taken over tt (1.8 V, 27 C),
-slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap), except where a
-row names one corner.
+Figures from one `.ci/run` of commit df85865 on a clean clone with an empty HOME, which ran the five
+configurations of `signoff/` in 2693 s in all. The core, buffer, bias and clock generator are
+drawn, and every bench that holds one of them simulates its extraction (capacitance only). The
+Cref and Cf banks and Cres are not drawn yet and are simulated from their schematics, with
+junction areas and estimated wire loads ("extracted" below). The worst figure is taken over tt
+(1.8 V, 27 C), slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap),
+except where a row names one corner.
 
 | row | worst figure | where | limit | status | from |
 |---|---|---|---|---|---|
-| inl | 0.0085 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
-| inl (romsi_core configuration) | 0.0085 % of span | fast | at most 0.25 | met | extracted core, `transfer` |
-| parasitic_shift | 0.137 % of span | fast | at most 0.2 | met | extracted core, `parasitics` |
-| offset | 3.52 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted core, `offset` |
-| noise | 1.62 fF rms (estimate from .noise) | fast | at most 2 | met | extracted core, `noise` |
-| wake_error | 0.005 % of span | tt | at most 0.1 | met | extracted core, `wake` |
-| wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | extracted core, `wake` |
-| powerdown_current | 1.01 nA | fast | at most 200 | met | extracted core, `powerdown` |
-| active_power | 13.08 uW | tt | at most 22 | met | extracted core, `power` |
-| function_typical | 13.8 fF | tt | at most 26 | met | extracted core, `transfer` |
-| function_gain | 13.70 % | fast | within +/-20 | met | extracted core, `transfer` |
-| ota_stability | 84.9 deg | slow | at least 60 | met | extracted core, `ota_loop` |
-| buffer_stability | 70.7 deg | fast | at least 60 | met | schematic, `buffer_loop` |
-| bias_startup | 10.7 us | slow | at most 100 | met | schematic, `startup` |
-| code_change (own row) | 0.0031 % of span | slow | at most 0.1 | met | extracted core, `code_change` |
-| resistive_inl (own row) | 0.0084 % of span | slow | at most 0.25 | met | extracted core, `resistive` |
-| resistive_gain (own row) | -0.60 % | slow | within +/-20 | met | extracted core, `resistive` |
-| resistive_ends (own row) | 0.48 % of span | fast | at most 25 | met | extracted core, `resistive` |
-| resistive_recovery (own row) | 0.42 % of the 80 kOhm range | tt | at most 1 | met | extracted core, `resistive` |
-| mode_change (own row) | 0.0017 % of span | tt, slow | at most 0.1 | met | extracted core, `mode_change` |
-| span_over_noise (stretch) | 66.5 dB (estimate from .noise) | fast | at least 70 | missed, gates nothing | extracted core, `noise` |
-| model_agreement | 0.180 mV | slow | at most 2 | met | model against extracted core, `model` (tt and slow) |
-| model_resistive_agreement (own row) | 0.264 mV | slow | at most 2 | met | model against extracted core, `model` (tt and slow) |
+| inl | 0.0157 % of span | tt | at most 0.25 | met | extracted, `transfer` |
+| inl (romsi_core configuration) | 0.0144 % of span | slow | at most 0.25 | met | extracted core, `transfer` |
+| parasitic_shift | 0.177 % of span | fast | at most 0.2 | met | extracted, `parasitics` |
+| offset | 2.64 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted, `offset` |
+| noise | 1.18 fF rms (estimate from .noise) | fast | at most 2 | met | extracted, `noise` |
+| wake_error | 0.0017 % of span | all | at most 0.1 | met | extracted, `wake` |
+| wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | extracted, `wake` |
+| powerdown_current | 2.20 nA | fast | at most 200 | met | extracted, `powerdown` |
+| powerdown_dvdd (own row) | 2.95 nA | fast | at most 200 | met | extracted, `powerdown` |
+| active_power | 18.56 uW | tt | at most 22 | met | extracted, `power` |
+| function_typical | 15.0 fF | tt | at most 26 | met | extracted, `transfer` |
+| function_gain | 13.66 % | fast | within +/-20 | met | extracted, `transfer` |
+| ota_stability | 83.1 deg | slow | at least 60 | met | extracted, `ota_loop` |
+| buffer_stability | 72.95 deg | slow | at least 60 | met | extracted buffer, `buffer_loop` |
+| buffer_stability (romsi_buffer configuration) | 72.96 deg | slow | at least 60 | met | extracted buffer, `buffer_loop` |
+| bias_startup (also romsi_bias configuration) | 11.96 us | slow | at most 100 | met | extracted bias, `startup` |
+| clkgen_gap12, clkgen_gap21 (own rows, romsi_clkgen configuration) | 161.5 and 156.6 ns | slow | 50 to 200 | met | extracted clock generator, `clkgen` |
+| code_change (own row) | 0.0049 % of span | slow | at most 0.1 | met | extracted, `code_change` |
+| resistive_inl (own row) | 0.0099 % of span | slow | at most 0.25 | met | extracted, `resistive` |
+| resistive_gain (own row) | -0.74 % | slow | within +/-20 | met | extracted, `resistive` |
+| resistive_ends (own row) | 0.49 % of span | fast | at most 25 | met | extracted, `resistive` |
+| resistive_recovery (own row) | 0.46 % of the 80 kOhm range | tt | at most 1 | met | extracted, `resistive` |
+| mode_change (own row) | 0.0033 % of span | tt, fast | at most 0.1 | met | extracted, `mode_change` |
+| span_over_noise (stretch) | 71.98 dB (estimate from .noise) | fast | at least 70 | met, gates nothing | extracted, `noise` |
+| model_agreement | 0.132 mV | tt | at most 2 | met | model against extracted, `model` (tt and slow) |
+| model_resistive_agreement (own row) | 0.401 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
+| model_overload_agreement (own row) | 1.517 mV | slow | at most 5 | met | model against extracted, `model` (tt and slow) |
 | logic_failures | 0 failures | Icarus | at most 0 | met | model with the sequencer RTL, `logic` |
 | logic_checks | 91 checks | Icarus | at least 10 | met | model with the sequencer RTL, `logic` |
 | logic_reset_unknowns | 0 outputs | Icarus | at most 0 | met | model and sequencer RTL, `logic` |
@@ -72,26 +76,36 @@ row names one corner.
 | flow_setup_slack | 12.59 ns at 20 ns | slow Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
 | flow_hold_slack | 0.26 ns | fast Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
 
-The core configuration ends SIGNOFF PASS: zero errors in Magic's full rules and in the kit's KLayout
-deck, an LVS match of 75 devices and 17 ports, 62457 um2 and 1808 fF of extracted wiring
-capacitance. Its planted layout fault is caught by LVS. The models configuration also ends SIGNOFF
-PASS, with its four planted faults caught: the buffer's bypassed nulling resistor by
-`buffer_stability` (34.8 deg at fast), a Cf bank generator slip by `model_agreement` (84.8 mV at
-slow), the Cres bottom-plate phases swapped by `resistive_gain` (-199.5 % at fast) and a hold-off
-count one edge short by `logic_failures` (12 failures). The stretch row `span_over_noise` is missed
-and gates nothing.
+Every configuration ends SIGNOFF PASS. Each drawn block has zero errors in Magic's full rules and
+in the kit's KLayout deck and matches its schematic in LVS in its own configuration:
 
-At tt the eight-point sweep gives Vout from 0.611 to 1.193 V with an INL of 0.0080% of span. The
-spans at slow (0.714 to 1.227 V) and fast (0.489 to 1.154 V) follow the MIM model's corners, as
+| configuration | time in that run | drawn block | area | LVS match | extracted wiring |
+|---|---|---|---|---|---|
+| `signoff/romsi.toml` (models) | 2579 s | none of its own | | | |
+| `signoff/romsi_core.toml` | 366 s | romsi_core | 62457 um2 | 75 devices, 17 ports | 1808 fF |
+| `signoff/romsi_buffer.toml` | 19 s | romsi_buffer | 60655 um2 | 53 devices, 6 ports | 3533 fF |
+| `signoff/romsi_bias.toml` | 6 s | romsi_bias | 10774 um2 | 38 devices, 5 ports | 344 fF |
+| `signoff/romsi_clkgen.toml` | 216 s | romsi_clkgen | 23244 um2 | 70 devices, 14 ports | 877 fF |
+
+`make check` ran them four at a time, the longest first, so the whole check lasted about as long as
+the models configuration. Its five planted faults are caught: a broken fold in the drawn core by
+LVS, the buffer's bypassed nulling resistor, planted in its layout script and schematic alike, by
+`buffer_stability` (30.65 deg at slow), a Cf bank generator slip by `model_agreement` (84.8 mV at
+slow), the Cres bottom-plate phases swapped by `resistive_gain` (-199.4 % at fast) and a hold-off
+count one edge short by `logic_failures` (12 failures).
+
+At tt the eight-point sweep gives Vout from 0.611 to 1.192 V with an INL of 0.0157% of span. The
+spans at slow (0.715 to 1.227 V) and fast (0.489 to 1.154 V) follow the MIM model's corners, as
 `function_gain` shows. In resistive mode, with a 2 pF electrode and its shunt left on the pads, the
-Rsen sweep from 50 to 130 kOhm at Iref = 10 uA gives Vout from 0.603 to 1.199 V at every corner.
-The drawn core is described, with its plot, in `doc/core_layout.rst`.
+Rsen sweep from 50 to 130 kOhm at Iref = 10 uA gives Vout from 0.603 to 1.200 V at every corner.
+The drawn blocks are described, with their plots, in `doc/core_layout.rst`, `doc/buffer_layout.rst`,
+`doc/bias_layout.rst` and `doc/clkgen_layout.rst`.
 
 `signoff/pending`, which CI prints, lists the rows that are not met and the parts that are not built
-yet. It is empty. Block figures that hold no locked row are recorded in `doc/clkgen.rst` and
-`doc/ota_gain.rst`, the 1 kHz resistive sweep up to 1.3 MOhm in `doc/resistive_sweep.rst`, runs at
-the crossings of the specification's ranges in `doc/crossings.rst`, and each design failure met so
-far, with its cause and fix, in `doc/failures/`.
+yet: the two banks and Cres, which are not drawn, and the assembled macro. Block figures that hold
+no locked row are recorded in `doc/clkgen.rst` and `doc/ota_gain.rst`, the 1 kHz resistive sweep up
+to 1.3 MOhm in `doc/resistive_sweep.rst`, runs at the crossings of the specification's ranges in
+`doc/crossings.rst`, and each design failure met so far, with its cause and fix, in `doc/failures/`.
 
 ## Tools
 
