@@ -194,7 +194,8 @@ buffer-noise: venv
 	  echo "     - Limit"; \
 	  for corner in $(CORNERS); do \
 	    echo "   * - $$corner"; \
-	    awk -F, '$$1 == "buffer_noise" { printf "     - %.1f\n", $$3 }' $(BUFFER_NOISE_RUNS)/$$corner/spec/values.csv; \
+	    awk -F, '$$1 == "buffer_noise" { printf "     - %.1f\n", $$3; found = 1 } END { exit !found }' \
+	      $(BUFFER_NOISE_RUNS)/$$corner/spec/values.csv || exit 1; \
 	    echo "     - 90"; \
 	  done; \
 	  echo; \

@@ -30,10 +30,16 @@ Cload out 0 2p
 .control
 tran 2n 65u 0 5n
 
-* take each final value 5 us after the step, where the time constant has long run out
+* take each final value 30 us after its step, just before the next one
 let band = 0.45 * 1e-4
 meas tran final_rise find v(out) at=34.9u
 meas tran final_fall find v(out) at=64.9u
+
+* check that out follows the input, so that a dead or halved output cannot settle quickly
+if abs(final_rise - 1.125) gt 0.01 | abs(final_fall - 0.675) gt 0.01
+  echo "buffer_settle: out ends at $&final_rise and $&final_fall V, not within 10 mV of 1.125 and 0.675 V"
+  quit 1
+end
 let error_rise = abs(v(out) - final_rise)
 let error_fall = abs(v(out) - final_fall)
 

@@ -37,5 +37,11 @@ echo "iavdd_na = $&current"
 meas tran idvdd avg i(Vdvdd) from=$&from to=$&to
 let digital = -idvdd*1e9
 echo "idvdd_na = $&digital"
+
+* check that neither supply takes current back, which only a swapped sign or a driven pin can give
+if current lt -1 | digital lt -1
+  echo "powerdown: a supply takes current back in power-down"
+  quit 1
+end
 .endc
 .end

@@ -24,10 +24,10 @@ xfilter7 filter6 filter7 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xfilter8 filter7 filter8 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xfilter9 filter8 filter9 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xfilter10 filter9 sink_gate avss sky130_fd_pr__res_high_po w=0.35 l=100
-xfilter_cap sink_gate avss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, corner near 17 kHz, settles in under 100 us after wake
+xfilter_cap sink_gate avss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, corner near 17 kHz; the 9.4 us time constant leaves the gates settled within the shortest hold-off
 
 * tail, 2.25 uA
-xtail1 tail sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nine units; weak inversion saturates at 0.1 V for input 0.45 V
+xtail1 tail sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nine units, three times the former tail for three times the pair's gm; weak inversion saturates at 0.1 V for input 0.45 V
 xtail2 tail sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtail3 tail sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtail4 tail sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -52,7 +52,7 @@ xdrive1 out first_stage avdd avdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 ad=162.4 a
 xdrive2 out first_stage avdd avdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 ad=162.4 as=162.4 pd=1120.58 ps=1120.58
 xdrive3 out first_stage avdd avdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 ad=162.4 as=162.4 pd=1120.58 ps=1120.58
 xdrive4 out first_stage avdd avdd sky130_fd_pr__pfet_01v8 w=560 l=0.5 ad=162.4 as=162.4 pd=1120.58 ps=1120.58
-xsink1 out sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twelve units
+xsink1 out sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twelve units, 3 uA against the 2.25 uA tail
 xsink2 out sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsink3 out sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsink4 out sink_gate avss avss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

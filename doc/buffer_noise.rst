@@ -9,7 +9,8 @@ It integrates the output density from 10 Hz to 1 GHz with the correlated double 
 ``buffer_noise_uv``. The same run lists every device's unweighted share from ngspice's noise
 summary. The deck quits without a figure when the output is not at 0.9 V or avdd draws under 2 uA.
 ``benches/buffer_settle.sp`` steps the input by 0.45 V between 0.675 and 1.125 V in both directions
-and prints the later of the two times to come within 0.01% of the step (45 uV) of the final value.
+and prints the later of the two times to come within 0.01% of the step (45 uV) of the final value. It
+quits without a figure when out does not end within 10 mV of each input level.
 
 Before the redesign
 -------------------
@@ -198,16 +199,22 @@ Attempt 1 met every row, but left the phase margin at slow_lowcap only 0.7 degre
 Present figures
 ---------------
 
-At tt the largest shares are now the nulling resistor (29.0 uV), the input pair (28.3 and 20.2 uV),
-the feedback resistor (26.6 uV), the twelve sinks (37.6 uV together), the four drive quarters
-(24.6 uV together), the nine tail units (16.3 uV together) and the load (13.4 and 11.4 uV). The
-nulling and feedback resistors each form a loop of capacitances with out (the first-stage node and
-the Miller capacitor, and the input device's gate), so their shares behave like kT/C and hardly move
-with the resistance. With attempt 2 the macro reads an active power of 18.57 uW at tt, a wake error
-of 0 % of span at edge 7 at tt, a power-down current of 2.04 nA at fast and an offset of 2.62 mV
-(mean plus 3 sigma of 20 samples, sigma 0.31 mV) at tt. The bypassed nulling resistor (xmiller
-from first_stage to out), applied by hand to a copy of the cell, reads 31.2, 30.8 and 31.5 degrees
-at tt, slow and fast.
+In the buffer bench at tt (``signoff sim benches/blocks.toml buffer_noise --corner tt``) the largest
+shares are now the nulling resistor (29.0 uV), the input pair (28.3 and 20.2 uV), the feedback
+resistor (26.6 uV), the twelve sinks (37.6 uV together), the four drive quarters (24.6 uV together),
+the nine tail units (16.3 uV together) and the load (13.4 and 11.4 uV). The nulling and feedback
+resistors each form a loop of capacitances with out (the first-stage node and the Miller capacitor,
+and the input device's gate), so their shares behave like kT/C and hardly move with the resistance.
+In the .ci/run of commit df85865 (``signoff run signoff/romsi.toml``), with the buffer of attempt 2
+drawn and extracted, the macro reads an active power of 18.56 uW at tt, a wake error of 0.0017% of
+span at edge 7, a power-down current of 2.20 nA at fast and an offset of 2.64 mV (mean plus 3 sigma
+of 20 samples, sigma 0.36 mV) at tt. The same run plants the bypassed nulling resistor (xmiller from
+first_stage to out, in the layout script and the schematic alike), and buffer_loop reads 30.65 to
+31.39 degrees over tt, slow and fast.
+
+The attempt figures above were run while the schematic still held its estimated wire loads. Without
+them, since the buffer is drawn, the buffer bench reads 73.7, 66.7 and 84.0 uV at tt, slow and fast
+(table below).
 
 .. generated table start
 
@@ -221,13 +228,13 @@ Written by make buffer-noise from the runs in build/buffer_noise/CORNER
      - buffer_noise_uv
      - Limit
    * - tt
-     - 73.5
+     - 73.7
      - 90
    * - slow
-     - 66.5
+     - 66.7
      - 90
    * - fast
-     - 83.9
+     - 84.0
      - 90
 
 .. generated table end

@@ -253,11 +253,11 @@ def resistor_row(x, upper, segments, bridges=(), length=41, supply="avss"):
 # Channel
 
 def bus(net, x, reach=(), edge=None):
-    """A met3 column at x that picks up every met2 track of net, and any extra heights in reach."""
+    """A met3 column at x that picks up every met2 track of net, on either side, and the heights in reach."""
     heights = list(reach)
     for name, level, left, right, width in tracks:
         if name == net:
-            box(MET2, x - 0.3, level - width / 2, left, level + width / 2)
+            box(MET2, min(x - 0.3, left), level - width / 2, max(x + 0.3, right), level + width / 2)
             square(VIA2, x, level, 0.2)
             heights.append(level)
     if edge is not None:
@@ -269,6 +269,6 @@ def bus(net, x, reach=(), edge=None):
 
 
 def strap(x_from, x_to, y, width=2.0):
-    """A met4 strap at height y from a capacitor plate to the met3 column at x_to."""
-    box(MET4, x_from, y - width / 2, x_to + 0.3, y + width / 2)
+    """A met4 strap at height y from a capacitor plate at x_from to the met3 column at x_to."""
+    box(MET4, min(x_from, x_to - 0.3), y - width / 2, max(x_from, x_to + 0.3), y + width / 2)
     square(VIA3, x_to, y, 0.2)

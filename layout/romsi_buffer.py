@@ -5,7 +5,7 @@ from collections import namedtuple
 
 from devices import (COLUMN_PITCH, LI, LICON, MCON, MET3, MET4, NPC, POLY, POLYRES, PSDM, RPM,
                      TRACK_PITCH, VIA3, begin, box, bus, connect, mim, resistor_row, ring, row, spread,
-                     square, write)
+                     square, strap, write)
 
 # device sizes of cells/romsi_buffer.spice
 # A finger is the width of one gate of a diffusion, and each device is total / finger fingers.
@@ -77,12 +77,6 @@ def wide_resistor(x, upper, size, ends, above, supply="avss"):
     connect(pins, levels, {ends[1]: ring_bottom - 1.5}, supply)
     print(f"placed resistor from y={ring_bottom:.2f} to {ring_top:.2f}")
     return ring_bottom - 2.0
-
-
-def plate_strap(x_plate, x_column, y, width=2.0):
-    """A met4 strap at height y from a capacitor on the right to the met3 column at x_column."""
-    box(MET4, x_column - 0.3, y - width / 2, x_plate, y + width / 2)
-    square(VIA3, x_column, y, 0.2)
 
 
 def bottom_plate(x, y, size, below):
@@ -194,10 +188,10 @@ def main():
     # strap capacitor plates
     miller_strap = miller_bottom + MILLER / 2
     gate_strap = filter_cap_top - 6.0
-    plate_strap(caps_left + 1.0, columns["miller"], miller_strap)
-    plate_strap(caps_left, columns["out"], out_bar)
-    plate_strap(filter_left + 1.0, columns["sink_gate"], gate_strap)
-    plate_strap(filter_left, columns["avss"], avss_bar)
+    strap(caps_left + 1.0, columns["miller"], miller_strap)
+    strap(caps_left, columns["out"], out_bar)
+    strap(filter_left + 1.0, columns["sink_gate"], gate_strap)
+    strap(filter_left, columns["avss"], avss_bar)
 
     # route ports to the bottom edge
     reach = {"out": [out_bar], "avss": [avss_bar]}

@@ -1,28 +1,12 @@
 #!/usr/bin/python3
 # ROMSI clock generator layout
 
-from devices import COLUMN_PITCH, MET2, MET3, STRIP, VIA2, begin, box, label, row, square, tracks, write
+from devices import COLUMN_PITCH, STRIP, begin, bus, row, tracks, write
 
 
 def mirror(islands):
     """Return islands in reverse order, each with its gates and strips reversed."""
     return [(width, length, gates[::-1], strips[::-1]) for width, length, gates, strips in reversed(islands)]
-
-
-def column(net, x, edge=None):
-    """A met3 column at x that picks up every met2 track of net from either side."""
-    heights = []
-    for name, level, left, right, width in tracks:
-        if name == net:
-            box(MET2, min(x - 0.3, left), level - width / 2, max(x + 0.3, right), level + width / 2)
-            square(VIA2, x, level, 0.2)
-            heights.append(level)
-    if edge is not None:
-        heights.append(edge)
-    width = 1.0 if net in ("dvdd", "dvss") else 0.5
-    box(MET3, x - width / 2, min(heights) - 0.3, x + width / 2, max(heights) + 0.3)
-    if edge is not None:
-        label(MET3, x, edge + (0.5 if edge < max(heights) else -0.5), net)
 
 
 def width(islands):
@@ -122,8 +106,8 @@ def main():
     central = [("delay1_b", "delay2_b"), ("delay1_a", "delay2_a"), ("phase1_b", "phase2_b")]
     columns = [pair for pair in pairs if "stack" not in pair[0] and pair not in central]
     for index, (one, other) in enumerate(columns):
-        column(one, -reach - index * COLUMN_PITCH, ports.get(one))
-        column(other, reach + index * COLUMN_PITCH, ports.get(other))
+        bus(one, -reach - index * COLUMN_PITCH, edge=ports.get(one))
+        bus(other, reach + index * COLUMN_PITCH, edge=ports.get(other))
 
     # route delay line nets over the middle
     # The delay nodes are driven by the L=10 inverters, so their columns sit over the delay lines
@@ -131,13 +115,13 @@ def main():
     # rise between each delay line and its dummy.
     middle = {"delay1_a": -0.75, "phase1_b": -2.25, "delay1_b": -width(delay_n[-1:])}
     for one, other in central:
-        column(one, middle[one])
-        column(other, -middle[one])
+        bus(one, middle[one])
+        bus(other, -middle[one])
 
     # route inputs and excite on the outer columns
     for index, net in enumerate(inputs):
-        column(net, -reach - (len(columns) + index) * COLUMN_PITCH, ports.get(net))
-    column("excite", reach + len(columns) * COLUMN_PITCH, ports.get("excite"))
+        bus(net, -reach - (len(columns) + index) * COLUMN_PITCH, edge=ports.get(net))
+    bus("excite", reach + len(columns) * COLUMN_PITCH, edge=ports.get("excite"))
 
     # write the library
     write("build/layout/romsi_clkgen.gds")

@@ -26,5 +26,7 @@ stage carries three times the current at the same gm/ID, the Miller capacitor gr
 15.6 pF, and the second stage carries 3 uA so that it still slews faster than the first stage. The
 nulling resistor fell from 90 to 24 kOhm with the larger capacitor. The first try used 21 kOhm
 and met every row, but left the buffer's phase margin at the slow_lowcap crossing at 60.7 degrees,
-so the resistor was raised to 24 kOhm (64.4 degrees there). The buffer bench then read 73.5, 66.5
-and 83.9 uV, and the span over noise 73.0, 74.1 and 71.8 dB at tt, slow and fast.
+so the resistor was raised to 24 kOhm (64.4 degrees there). Both phase margins come from
+``signoff sim benches/crossings.toml buffer_loop --corner slow_lowcap``. The buffer bench then read
+73.5, 66.5 and 83.9 uV, and ``signoff sim signoff/romsi.toml noise`` gave a span over noise of
+73.0, 74.1 and 71.8 dB at tt, slow and fast, with the buffer from its schematic.
