@@ -201,10 +201,41 @@ def noise(phase1, phase2, gain, delay, cf=CF_NOMINAL):
     return sigma, sigma * cf / VEXC * 1e15
 
 
+def bank(rows, unit):
+    """Fitted unit in fF, its error in %, and the worst bit weight error in %.
+
+    Each row is (code, capacitance in F). The unit is the least-squares slope over every code, and
+    bit k weighs (C(2**k) - C(0)) / unit against 2**k, so the rows must hold code 0 and each power
+    of two up to the highest code.
+    """
+    codes = [row[0] for row in rows]
+    if any(code != int(code) or code < 0 for code in codes):
+        raise MeasureError("codes must be whole numbers from 0 up")
+    if len(set(codes)) != len(codes):
+        raise MeasureError("repeated code")
+    values = {int(code): capacitance for code, capacitance in rows}
+    if 0 not in values or len(values) < 2:
+        raise MeasureError("the samples need code 0 and at least one other code")
+    bits = int(max(values)).bit_length()
+    missing = [1 << bit for bit in range(bits) if 1 << bit not in values]
+    if missing:
+        raise MeasureError(f"no sample at code {missing[0]}")
+    mean_code = sum(values) / len(values)
+    mean_value = sum(values.values()) / len(values)
+    slope = (sum((code - mean_code) * (value - mean_value) for code, value in values.items())
+             / sum((code - mean_code) ** 2 for code in values))
+    if slope <= 0:
+        raise MeasureError(f"the capacitance does not rise with the code (slope {slope:.3e} F)")
+    weights = [(values[1 << bit] - values[0]) / slope / (1 << bit) for bit in range(bits)]
+    return {"unit_ff": slope * 1e15,
+            "unit_error_pct": (slope / unit - 1) * 100,
+            "weight_error_pct": max(abs(weight - 1) for weight in weights) * 100}
+
+
 def main(argv):
     if len(argv) < 3:
         raise MeasureError("usage: measure.py transfer|recover|parasitics SAMPLES, measure.py resistive SAMPLES [IREF], "
-                           "or measure.py wake IDEAL_VOUT SAMPLES...")
+                           "measure.py bank SAMPLES UNIT, or measure.py wake IDEAL_VOUT SAMPLES...")
     kind, path = argv[1], argv[2]
     if kind == "transfer":
         figures = transfer(read_rows(path, 3))
@@ -231,6 +262,16 @@ def main(argv):
         ideal = float(argv[2])
         runs = [wake(read_rows(name, 3), ideal) for name in argv[3:]]
         figures = {name: max(run[name] for run in runs) for name in runs[0]}
+    elif kind == "bank":
+        if len(argv) != 4:
+            raise MeasureError("bank needs SAMPLES and the nominal UNIT in F")
+        try:
+            unit = float(argv[3])
+        except ValueError:
+            raise MeasureError(f"the unit is not a number: {argv[3]!r}") from None
+        if not 0 < unit < math.inf:
+            raise MeasureError(f"the unit must be positive and finite, got {argv[3]}")
+        figures = bank(read_rows(path, 2), unit)
     elif kind == "noise":
         if len(argv) != 9:
             raise MeasureError("noise needs DELAY GAIN PHASE1 PHASE2 GAIN_NO_CP1 PHASE1_NO_CP1 PHASE2_NO_CP1")

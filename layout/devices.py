@@ -10,6 +10,7 @@ VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4, CAPM = (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 RPM, POLYRES = (86, 20), (66, 13)
+SUBCUT = (81, 53)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 GRID = 0.005
@@ -151,6 +152,11 @@ def ring(x0, y0, x1, y1, nfet, supply, pins):
     pins.append((supply, x0 - middle, y0, 1))
     if not nfet:
         box(NWELL, x0 - width - 0.5, y0 - width - 0.5, x1 + width + 0.5, y1 + width + 0.5)
+
+    # Mark a dvss ring as its own substrate, or Magic joins dvss to the avss rings of the blocks
+    # that share the macro's substrate.
+    if nfet and supply == "dvss":
+        box(SUBCUT, x0 - width - 0.5, y0 - width - 0.5, x1 + width + 0.5, y1 + width + 0.5)
 
 
 def mim(x, y, size):

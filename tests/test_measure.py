@@ -312,3 +312,63 @@ def test_resistive_cli_at_one_microampere():
     assert printed(run_resistive(path))["end_error_pct"] > 25
     assert run_resistive(path, "ten").returncode != 0
     assert run_resistive(path, "-1e-6").returncode != 0
+
+
+def bank_rows(unit, bits, fixed=0.0, skew=None):
+    """(code, C) rows at code 0, each power of two and the top code, with an optional bit off."""
+    weights = [1 << bit for bit in range(bits)]
+    if skew is not None:
+        bit, factor = skew
+        weights[bit] *= factor
+    codes = [0] + [1 << bit for bit in range(bits)] + [(1 << bits) - 1]
+    return [[code, fixed + unit * sum(w for bit, w in enumerate(weights) if code >> bit & 1)]
+            for code in codes]
+
+
+def test_bank_of_an_ideal_cref_bank():
+    figures = measure.bank(bank_rows(25e-15, 8, fixed=3e-15), 25e-15)
+    assert figures["unit_ff"] == pytest.approx(25, rel=1e-9)
+    assert abs(figures["unit_error_pct"]) < 1e-9
+    assert figures["weight_error_pct"] < 1e-9
+
+
+def test_bank_unit_error_catches_a_factor_of_two():
+    figures = measure.bank(bank_rows(50e-15, 8), 25e-15)
+    assert figures["unit_error_pct"] == pytest.approx(100, rel=1e-6)
+    figures = measure.bank(bank_rows(12.5e-15, 5, fixed=250e-15), 25e-15)
+    assert figures["unit_error_pct"] == pytest.approx(-50, rel=1e-6)
+
+
+def test_bank_weight_error_of_one_short_bit_in_either_order():
+    # bit 3 of the Cf bank holds 7 units instead of 8
+    rows = bank_rows(250e-15, 5, fixed=250e-15, skew=(3, 7 / 8))
+    forward = measure.bank(rows, 250e-15)
+    backward = measure.bank(list(reversed(rows)), 250e-15)
+    assert forward == backward
+    # the fitted unit falls too, so bit 3 reads about 10% short rather than 12.5%
+    assert 8 < forward["weight_error_pct"] < 15
+
+
+def test_bank_refuses_a_falling_or_incomplete_sweep(tmp_path):
+    falling = [[code, -c] for code, c in bank_rows(25e-15, 8)]
+    with pytest.raises(measure.MeasureError):
+        measure.bank(falling, 25e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.bank([row for row in bank_rows(25e-15, 8) if row[0] != 16], 25e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.bank([[0.5, 1e-15], [1, 2e-15]], 25e-15)
+
+
+def test_bank_missing_and_garbled_files_fail(tmp_path):
+    run = subprocess.run([sys.executable, SCRIPT, "bank", str(tmp_path / "none.txt"), "25e-15"],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 1e-15\n1 two\n")
+    run = subprocess.run([sys.executable, SCRIPT, "bank", str(path), "25e-15"], capture_output=True, text=True)
+    assert run.returncode == 1
+    path.write_text("".join(f"{code} {c}\n" for code, c in bank_rows(25e-15, 8)))
+    run = subprocess.run([sys.executable, SCRIPT, "bank", str(path), "nokit"], capture_output=True, text=True)
+    assert run.returncode == 1
+    run = subprocess.run([sys.executable, SCRIPT, "bank", str(path), "25e-15"], capture_output=True, text=True)
+    assert run.returncode == 0 and "unit_ff = 25" in run.stdout
