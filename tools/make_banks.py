@@ -73,8 +73,6 @@ def bank_bit(bit, top, select, bottom, unit_lines, drive_lines):
                      note="top plate to vref while unselected"))
     lines += drive_lines
     lines += unit_lines
-    lines.append(f"Cw_{top} {top} avss 5f $ wire load estimate")
-    lines.append(f"Cw_{bottom} {bottom} avss 10f $ wire load estimate")
     return lines
 
 
@@ -109,7 +107,6 @@ def cf_bank():
     lines += gate_pair("fixref", "botf", "vref", "clk1", "clk1_b", 1.0, "reset against vref in phase 1")
     lines += gate_pair("fixout", "botf", "out", "clk2", "clk2_b", 2.0, "in the loop in phase 2, R x Cf under 0.1 us at slow")
     lines += units("f", UNITS["cf"]["fixed"], "n", "botf", CF_SIDE)
-    lines.append("Cw_botf botf avss 10f $ wire load estimate")
     for bit in reversed(range(5)):
         top, bottom, select = f"top{bit}", f"bot{bit}", f"cf{bit}"
         drive = []
@@ -171,12 +168,6 @@ def cres():
               "* Units of exactly the Cf unit keep Cres/Cf fixed over the cap corners, because the MIM",
               "* edge term then moves both alike."]
     lines += units("res", UNITS["cres"]["count"], "top", "bottom", CF_SIDE)
-    lines += ["",
-              "* wire load estimate"]
-    lines += [f"Cw_{net} {net} {ground} {value}" for net, ground, value in
-              (("top", "avss", "5f"), ("bottom", "avss", "10f"), ("sample", "dvss", "5f"),
-               ("sample_b", "dvss", "5f"), ("restore", "dvss", "5f"), ("restore_b", "dvss", "5f"),
-               ("mode_b", "dvss", "5f"))]
     lines += ["", ".ends romsi_cres"]
     return lines
 
