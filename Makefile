@@ -24,7 +24,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SWEEP_SAMPLES = build/signoff/romsi.sim.transfer/spec/transfer/tt/transfer_samples.txt
 
-.PHONY: all venv banks layout layout-plot gmid test check sweep model clkgen ota-gain flow clean
+.PHONY: all venv banks layout layout-plot gmid test check sweep model clkgen ota-gain flow clean buffer-input
 
 all: venv $(SEQUENCER) banks layout
 
@@ -191,11 +191,14 @@ buffer-noise: venv
 	  echo; \
 	  echo "   * - Corner"; \
 	  echo "     - buffer_noise_uv"; \
+	  echo "     - unweighted_uv"; \
 	  echo "     - Limit"; \
 	  for corner in $(CORNERS); do \
 	    echo "   * - $$corner"; \
-	    awk -F, '$$1 == "buffer_noise" { printf "     - %.1f\n", $$3; found = 1 } END { exit !found }' \
-	      $(BUFFER_NOISE_RUNS)/$$corner/spec/values.csv || exit 1; \
+	    for row in buffer_noise buffer_noise_unweighted; do \
+	      awk -F, -v row=$$row '$$1 == row { printf "     - %.1f\n", $$3; found = 1 } END { exit !found }' \
+	        $(BUFFER_NOISE_RUNS)/$$corner/spec/values.csv || exit 1; \
+	    done; \
 	    echo "     - 90"; \
 	  done; \
 	  echo; \
@@ -203,3 +206,35 @@ buffer-noise: venv
 	} > $(BUFFER_NOISE_DOC).new
 	mv $(BUFFER_NOISE_DOC).new $(BUFFER_NOISE_DOC)
 	! grep -q '| \(missed\|not measured\)' $(foreach corner,$(CORNERS),$(BUFFER_NOISE_RUNS)/$(corner)/spec/table.md)
+
+# measure the buffer's input capacitance at tt, drawn and as a schematic, into doc/buffer_input.rst
+# Only the lines between the two generated-table comments of the document are replaced.
+BUFFER_INPUT_RUNS = build/buffer_input
+BUFFER_INPUT_DOC = doc/buffer_input.rst
+
+buffer-input: all
+	signoff sim signoff/romsi_buffer.toml buffer_input --corner tt --out $(BUFFER_INPUT_RUNS)/drawn
+	signoff sim signoff/romsi_buffer.toml buffer_input --corner tt --schematic --out $(BUFFER_INPUT_RUNS)/schematic
+	{ sed '/^\.\. generated table start/q' $(BUFFER_INPUT_DOC); \
+	  echo; \
+	  echo "Written by make buffer-input from the runs in $(BUFFER_INPUT_RUNS)/drawn and"; \
+	  echo "$(BUFFER_INPUT_RUNS)/schematic (signoff sim signoff/romsi_buffer.toml buffer_input --corner tt,"; \
+	  echo "the second with --schematic)."; \
+	  echo; \
+	  echo ".. list-table::"; \
+	  echo "   :header-rows: 1"; \
+	  echo; \
+	  echo "   * - Netlist"; \
+	  echo "     - cin_pf at tt"; \
+	  echo "     - Limit"; \
+	  for netlist in drawn schematic; do \
+	    echo "   * - $$netlist"; \
+	    awk -F, '$$1 == "buffer_input" { printf "     - %.3f\n", $$3; found = 1 } END { exit !found }' \
+	      $(BUFFER_INPUT_RUNS)/$$netlist/spec/values.csv || exit 1; \
+	    echo "     - 0.8"; \
+	  done; \
+	  echo; \
+	  sed -n '/^\.\. generated table end/,$$p' $(BUFFER_INPUT_DOC); \
+	} > $(BUFFER_INPUT_DOC).new
+	mv $(BUFFER_INPUT_DOC).new $(BUFFER_INPUT_DOC)
+	! grep -q '| \(missed\|not measured\)' $(BUFFER_INPUT_RUNS)/drawn/spec/table.md $(BUFFER_INPUT_RUNS)/schematic/spec/table.md

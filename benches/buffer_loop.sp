@@ -30,7 +30,7 @@ Vprobe xbuffer.feedback out dc 0 ac 0
 Iprobe 0 xbuffer.feedback dc 0 ac 0
 
 * saves
-.save out xbuffer.feedback i(Vprobe)
+.save out xbuffer.feedback xbuffer.tail xbuffer.mirror i(Vprobe)
 
 * control
 .control
@@ -40,6 +40,12 @@ let missed = 0
 foreach level 0.45 0.9 1.26
   alterparam common_mode = $level
   reset
+
+  * report the pair's headroom
+  op
+  let tail_v = v(xbuffer.tail)
+  let pair_vds = v(xbuffer.mirror) - v(xbuffer.tail)
+  echo "common mode $level V: tail $&tail_v V, xinput_minus drain-source $&pair_vds V"
 
   * voltage injection
   alter Vprobe acmag = 1

@@ -56,7 +56,7 @@ let buffer_noise_uv = sqrt(weighted) * 1e6
 * list every device's share, unweighted
 setplot noise2
 let plain_uv = onoise_total * 1e6
-echo "unweighted total $&plain_uv uV rms"
+echo "unweighted_uv = $&plain_uv"
 print all
 setplot noise1
 echo "buffer_noise_uv = $&buffer_noise_uv"

@@ -37,7 +37,7 @@ foreach tie rcref7 rcref6 rcref5 rcref4 rcf4 rcf3 rcf1 rcf0
   alter $tie = 1e15
 end
 
-tran 100n 1.2m
+tran 100n 1.2m 0 1u
 
 * sample the old code, the first conversion at the new code and a settled one four cycles later
 let old_at = 12*66.6667e-6 - 0.3e-6

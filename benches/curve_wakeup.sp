@@ -21,7 +21,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 .save v(vout) v(valid) v(en) i(Vavdd)
 
 .control
-tran 100n 816.7u
+tran 100n 816.7u 0 1u
 
 * find the first valid sample
 let flag_at = -1

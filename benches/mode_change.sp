@@ -31,7 +31,7 @@ foreach tie rcref6 rcref4
   alter $tie = 1e15
 end
 
-tran 100n 1.2667m
+tran 100n 1.2667m 0 1u
 
 * sample Vout before each edge after the wake-up, and valid just after it
 echo "# edge vout valid" > mode_change_samples.txt

@@ -14,7 +14,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 .save v(vout) v(vref) v(valid)
 
 .control
-tran 100n 540u
+tran 100n 540u 0 1u
 let when = 8*66.6667e-6 - 0.3e-6
 meas tran vsample find v(vout) at=$&when
 meas tran vpin find v(vref) at=$&when

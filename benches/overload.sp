@@ -26,7 +26,7 @@ let when = 8*66.6667e-6 - 0.3e-6
 alterparam cref_code = 80
 alterparam csen = 6e-12
 reset
-tran 100n 0.54m
+tran 100n 0.54m 0 1u
 meas tran vsample find v(vout) at=$&when
 meas tran vflag find v(valid) at=$&when
 let flag = vflag gt 0.9

@@ -26,7 +26,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 .save v(vout) v(valid)
 
 .control
-tran 100n 1.94m
+tran 100n 1.94m 0 1u
 echo "# csen cp1 cp2 vout" > parasitics_samples.txt
 let index = 0
 while index < 8

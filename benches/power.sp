@@ -16,7 +16,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 .save i(Vavdd) i(Vdvdd) i(Vdvdd_sequencer) i(Vvref) i(Vvexc) v(valid) v(vout)
 
 .control
-tran 100n 803.4u
+tran 100n 803.4u 0 1u
 let from = 8*66.6667e-6
 let to = 12*66.6667e-6
 meas tran iavdd avg i(Vavdd) from=$&from to=$&to

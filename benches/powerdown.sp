@@ -14,7 +14,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 .save i(Vavdd) i(Vdvdd) v(valid) v(vout)
 
 .control
-tran 100n 686.7u
+tran 100n 686.7u 0 1u
 let flag_at = 6*66.6667e-6 + 1e-6
 meas tran vflag find v(valid) at=$&flag_at
 if vflag lt 0.9

@@ -44,7 +44,7 @@ foreach tie rcref6 rcref4
   alter $tie = 1e15
 end
 
-tran 100n 1.94m
+tran 100n 1.94m 0 1u
 
 * sample Vout at the end of each third phase 2
 echo "# rsen vout valid" > resistive_samples.txt

@@ -1,4 +1,11 @@
 * ROMSI converting testbench
+
+* solver
+* KLU solves the extracted macro's matrix faster than the default sparse solver, with the same
+* figures (doc/run_time.rst). The noise deck does not include this file, because KLU breaks .noise.
+* Every converting deck also caps its step at 1 us (the last field of its tran line); ngspice's
+* default cap of tstep held the step at 100 ns through the quiet part of each phase.
+.options klu
 .include romsi_testbench.spice
 .include romsi_sequencer_io.spice
 

@@ -27,7 +27,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 .save v(vout) v(valid)
 
 .control
-tran 100n 1.94m
+tran 100n 1.94m 0 1u
 echo "# csen vout valid" > transfer_samples.txt
 let index = 0
 while index < 8

@@ -20,7 +20,7 @@ Vrst rst_board 0 PWL(0 0 {0.25*period} 0 {0.25*period+20n} {dvdd})
 .save v(vout) v(valid)
 
 .control
-tran 100n 2.8734m
+tran 100n 2.8734m 0 1u
 foreach base 6 29
   echo "# edge vout valid" > wake_$base
   let edge = 1

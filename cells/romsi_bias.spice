@@ -2,9 +2,14 @@
 
 .subckt romsi_bias avdd avss en ib_ota ib_buf
 
-* enable inverter
+* enable inverters
+* The second inverter makes a copy of en on avdd for the pfet clamps. Driven from en itself, whose
+* high level is dvdd, a clamp sat at Vsg = avdd - dvdd and took bias current whenever dvdd ran
+* below avdd (0.2 V at avdd 1.9 V, dvdd 1.7 V).
 xenable_p enable_b en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static only
 xenable_n enable_b en avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static only
+xenable2_p enable enable_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static only
+xenable2_n enable enable_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static only
 
 * pfet mirror
 xmirror_diode gate_p gate_p avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17.7 at L=2, tools/gmid tables; L=2 keeps Vsg near 1 V for headroom at slow
@@ -56,7 +61,7 @@ xstart_inject gate_p start gate_n avss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1
 xstart_clear start enable_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * power-down clamps
-xoff_gate_p gate_p en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xoff_gate_p gate_p enable avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xoff_gate_n gate_n enable_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xoff_cascode cascode_n enable_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 

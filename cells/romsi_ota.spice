@@ -2,9 +2,14 @@
 
 .subckt romsi_ota avdd avss inp inn out ib en
 
-* enable inverter
+* enable inverters
+* The second inverter makes a copy of en on avdd for the pfet clamps. Driven from en itself, whose
+* high level is dvdd, a clamp sat at Vsg = avdd - dvdd and took bias current whenever dvdd ran
+* below avdd (0.2 V at avdd 1.9 V, dvdd 1.7 V).
 XMdisable_p disable en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XMdisable_n disable en avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XMenable2_p enable disable avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static only
+XMenable2_n enable disable avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static only
 
 * bias input and 125 nA feeds
 XMbias_diode ib ib avdd avdd sky130_fd_pr__pfet_01v8 w=3 l=4 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, 83 nA/um, gm/ID 14.4 at L=4, tools/gmid tables; Vsg near 1.1 V leaves the bias sink 0.59 V at slow
@@ -96,8 +101,8 @@ XCload_2 out avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCload_3 out avss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * power-down clamps
-XMoff_ib ib en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMoff_pcascode pcascode en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMoff_ib ib enable avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMoff_pcascode pcascode enable avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMoff_nbias nbias disable avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMoff_ncascode ncascode disable avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMoff_mirror mirror disable avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

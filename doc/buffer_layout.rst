@@ -9,13 +9,16 @@ analog configuration ``signoff/romsi_buffer.toml`` holds its DRC, LVS and the bu
 Floorplan
 ---------
 
-The block is 280.9 um wide and 216.0 um high. Three transistor rows lie one above the other on the
-left: the pfet row with the bias mirror, the mirror load and the four drive quarters, the lvt input
-pair, and the nfet row with the sinks, the tail and the sink diode. The sink gate filter, ten
-100 um res_high_po segments, lies below the rows, with the nulling and feedback resistors beside
-it. The Miller capacitor (88 um square) and the filter capacitor (70 um square) lie to the right.
-Each row has its own tap ring and a met2 track for each of its nets, which reaches its net's met3
-column in a channel on the left. The six ports leave that channel on met3 at the bottom edge.
+The block is 201.1 um wide and 301.9 um high. Three transistor rows lie one above the other: the
+pfet row with the bias mirror, the enable clamps, the mirror load and the two drive halves, the lvt
+input pair with its dummies, and the nfet row with the tail, the sink diode, the sinks and the
+power-down clamps. Contacted n-tap strips stand between the pfet islands, so no pfet lies more than
+15 um from a tap however tall its fingers. The sink gate filter, seven 100 um res_high_po segments,
+lies left of the routing channel, with the nulling and feedback resistors below it. The Miller
+capacitor (88 um square), the filter capacitor (84 um square) and the output capacitor (28 um
+square) lie one above the other to the right of the rows. Each row has its own tap ring and a met2
+track for each of its nets, which reaches its net's met3 column in the channel. The six ports leave
+that channel on met3 at the bottom edge.
 
 .. list-table::
    :header-rows: 1
@@ -32,20 +35,27 @@ column in a channel on the left. The six ports leave that channel on met3 at the
    * - Group
      - Matching as drawn
    * - lvt input pair
-     - xinput_plus and xinput_minus as 18.75 um by 2 um fingers in one diffusion, in two-finger
-       units in the order ABBA repeated, with an avss dummy finger at each end, inside the row's
-       substrate ring
+     - xinput_plus and xinput_minus as 91.25 um by 0.5 um fingers in one diffusion, eight a side,
+       in two-finger units in the order ABBA repeated, with an avss dummy finger at each end, inside
+       the row's substrate ring
    * - mirror load
-     - xload_diode and xload_out as 17.5 um by 0.5 um fingers in two-finger units in the order ABBA
-       repeated, in one diffusion
+     - xload_diode and xload_out as 105 um by 0.5 um fingers, eight a side, in two-finger units in
+       the order ABBA repeated, in one diffusion
    * - second stage
-     - the four drive quarters side by side on the load's row, at the load's finger size and
-       current density, and the twelve sinks and nine tail units in two-finger units in mirror
-       image on both sides of the sink diode
+     - xdrive1 to xdrive4 as two islands of ten 112 um fingers beside the load, at the load's finger
+       size and current density; the twelve sinks as three 40 um fingers and the nine tail units as
+       two 45 um fingers beside the sink diode, all of L = 2 um
    * - bias mirror
-     - xbias_diode and xbias_mirror as four 5 um by 1 um fingers in the order ABBA
-   * - Miller capacitor
-     - one MIM of 88 um by 88 um with its met3 bottom plate on out and its top plate on miller
+     - xbias_diode and xbias_mirror as one 10 um by 1 um finger each, side by side on one diffusion
+   * - capacitors
+     - the Miller capacitor with its met3 bottom plate on out and its top plate on miller, the filter
+       capacitor with its bottom plate on avss, and the output capacitor with its top plate on out
+
+Each finger is as wide as a gate contacted at one end allows while its poly resistance, estimated
+from the sheet resistance, adds under 2% to the noise power of its device, so the extraction holds
+69 MOS devices against the 371 of the buffer drawn in narrow fingers. The sink_gate track lies
+between avss and the static nets of its row, away from out and tail, because a kick from either
+settles only as fast as the sink gate filter.
 
 The filter is placed away from the input pair, and the resistor tracks reach the channel over the
 filter ring, inside its height, so they cross no other track. The straps of the filter capacitor
@@ -54,9 +64,9 @@ leave over its top edge and cross no plate of the Miller capacitor.
 Checks and extraction
 ---------------------
 
-The figures below come from one ``signoff run signoff/romsi_buffer.toml`` on this tree, which ended
-SIGNOFF PASS. Magic's full rules and the kit's KLayout deck report no error, and the LVS match
-covers 53 devices (as netgen merges parallel units) and 6 ports.
+The figures below come from one ``signoff run signoff/romsi_buffer.toml -j 3`` on this tree, which
+ended SIGNOFF PASS. Magic's full rules and the kit's KLayout deck report no error, and the LVS match
+covers 51 devices (as netgen merges parallel units) and 6 ports.
 
 .. list-table::
    :header-rows: 1
@@ -64,19 +74,22 @@ covers 53 devices (as netgen merges parallel units) and 6 ports.
    * - Figure
      - Value
    * - area (romsi_buffer.area_um2)
-     - 60655 um2
+     - 60696 um2
    * - wiring capacitance (romsi_buffer.wiring_fF)
-     - 3533 fF
+     - 3624 fF
+   * - MOS devices in the extraction
+     - 69
 
-Most of the wiring capacitance sits on the two capacitors. 665 fF lies between miller and out, from
-the fringe of the Miller plates and its straps, which adds about 4% to the Miller capacitor. 482 fF
-lies between sink_gate and avss, in parallel with the filter capacitor, and 634 fF between avdd and
-avss across the tap rings. first_stage carries 191 fF to avdd and 80 fF straight to out, against
-the 10 fF of the estimate that the schematic held before the block was drawn.
+The largest wiring capacitances are 816 fF between avdd and avss across the tap rings, 666 fF
+between miller and out, from the fringe of the Miller plates and their straps, and 662 fF between
+sink_gate and avss, in parallel with the filter capacitor. first_stage carries 168 fF to avdd and
+78 fF straight to out.
 
-The buffer_stability row of the same run, on the extracted buffer, gives 73.5, 73.0 and 73.6
-degrees at tt, slow and fast, against at least 60.
+The buffer_stability row of the same run, on the extracted buffer, gives 82.8, 81.6 and 83.7
+degrees at tt, slow and fast, against at least 60. Its buffer_input row reads 0.707 pF at tt,
+against 0.660 pF on the schematic (``doc/buffer_input.rst``).
 
-A planted fault (``tests/faults/buffer_nulling_bypassed.patch``) moves the Miller capacitor's top
-plate from miller to first_stage in the script and in the schematic alike. Applied to a copy of the
-tree, the block still passed DRC and LVS, and buffer_stability read 30.6 degrees at slow.
+A planted fault (``tests/faults/buffer_nulling_bypassed.patch``, the fault fault_circuit of
+``signoff/romsi_buffer.toml``) moves the Miller capacitor's top plate from miller to first_stage in
+the script and in the schematic alike. Run by ``signoff run signoff/romsi_buffer.toml --only
+faults``, the patched block still matched in LVS, and buffer_stability read 40.1 degrees at slow.

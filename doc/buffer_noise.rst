@@ -213,8 +213,19 @@ first_stage to out, in the layout script and the schematic alike), and buffer_lo
 31.39 degrees over tt, slow and fast.
 
 The attempt figures above were run while the schematic still held its estimated wire loads. Without
-them, since the buffer is drawn, the buffer bench reads 73.7, 66.7 and 84.0 uV at tt, slow and fast
-(table below).
+them, since the buffer is drawn, the buffer bench read 73.7, 66.7 and 84.0 uV at tt, slow and fast.
+
+Input capacitance repair
+------------------------
+
+The tripled pair loaded the OTA output with 2.25 pF, so it was made shorter: W = 730 um at
+L = 0.5 um, sized for the same Vgs as before (``doc/buffer_input.rst``). Its gate no longer adds
+about 1.6 pF to out through the feedback node, and a 1.6 pF MIM on out (xout_cap) puts that back,
+because the second stage's noise at out falls as kT over the capacitance there. The sink-gate
+filter became seven 100 um segments (about 0.66 MOhm) with a 14 pF capacitor (84 um square), which
+keeps its corner near 17 kHz. The table below, from ``make buffer-noise``, gives the figure with
+the CDS weight of the macro's estimate and without it, because nothing samples the buffer's noise
+in phase 1. Both stay at most 90 uV rms at every corner.
 
 .. generated table start
 
@@ -226,15 +237,19 @@ Written by make buffer-noise from the runs in build/buffer_noise/CORNER
 
    * - Corner
      - buffer_noise_uv
+     - unweighted_uv
      - Limit
    * - tt
-     - 73.7
+     - 68.4
+     - 68.3
      - 90
    * - slow
-     - 66.7
+     - 61.4
+     - 61.3
      - 90
    * - fast
-     - 84.0
+     - 78.5
+     - 78.3
      - 90
 
 .. generated table end

@@ -302,3 +302,131 @@ follow the cap corner, so at these crossings its figure is mostly the bank's cor
 the offset of the OTA and buffer. The MIM corners alone move Vout by about -80 mV at low cap and
 +70 mV at high cap. The offset limit applies at tt only, but note that each of these figures lies
 far outside it.
+
+Drawn blocks on their extractions
+---------------------------------
+
+Once every leaf block was drawn, the shortest bench of each was run once on its extraction at the
+three crossings, and the buffer's benches also at fast_cold (ff, 1.9 V, 0 C, low res and cap).
+``benches/extra_corners.toml`` holds fast_cold and supply_split, ``benches/crossings_buffer.toml``
+adds both files of corners to ``signoff/romsi_buffer.toml``, ``benches/crossings_buffer_blocks.toml``
+to ``benches/blocks.toml``, and ``benches/crossings_split.toml`` adds the extra corners to
+``signoff/romsi.toml``. Every figure below meets its row.
+
+Buffer, from ``signoff sim benches/crossings_buffer.toml buffer_loop`` on the drawn buffer and
+``signoff sim benches/crossings_buffer_blocks.toml buffer_noise buffer_settle`` on its schematic,
+each with ``--corner slow_lowcap,fast_highcap,fast_lowsupply,fast_cold,supply_split``. The tail
+voltage and the drain-source voltage of xinput_minus are the operating point at the input named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_lowcap
+     - fast_highcap
+     - fast_lowsupply
+     - fast_cold
+     - supply_split
+   * - buffer_stability, deg (at least 60)
+     - 75.2
+     - 89.4
+     - 83.0
+     - 76.4
+     - 83.7
+   * - unity gain at 0.45 V, kHz
+     - 359
+     - 225
+     - 358
+     - 348
+     - 368
+   * - tail at 0.45 V, V
+     - 0.102
+     - 0.226
+     - 0.214
+     - 0.145
+     - 0.216
+   * - xinput_minus drain-source at 1.26 V, V
+     - 0.122
+     - 0.392
+     - 0.193
+     - 0.308
+     - 0.389
+   * - loop gain at 1 kHz and 1.26 V, dB
+     - 52.5
+     - 47.9
+     - 51.9
+     - 52.4
+     - 52.2
+   * - buffer_noise, uV rms (at most 90)
+     - 65.7
+     - 73.8
+     - 77.6
+     - 66.8
+     - 78.5
+   * - buffer_noise_unweighted, uV rms (at most 90)
+     - 65.6
+     - 73.7
+     - 77.4
+     - 66.7
+     - 78.3
+   * - buffer_settle, us (at most 10)
+     - 5.68
+     - 8.25
+     - 5.60
+     - 6.02
+     - 5.44
+
+At slow_lowcap the tail keeps 0.102 V at an input of 0.45 V and the pair 0.122 V at 1.26 V, so the
+first stage still has 52 dB of loop gain at the top of the range.
+
+The bias, from ``signoff sim benches/crossings.toml startup --corner
+slow_lowcap,fast_highcap,fast_lowsupply`` on the drawn bias: start-up within 11.92, 9.32 and
+10.35 us, with a final current of 269, 228 and 304 nA.
+
+The clock generator, from a configuration that includes ``signoff/romsi_clkgen.toml`` and
+``benches/crossing_corners.toml`` (``signoff sim CONFIG clkgen --corner CORNER``) on the drawn
+clock generator: gaps of 161.5 and 156.6 ns and a clk1a lead of 131.5 ns at slow_lowcap, 108.2,
+105.6 and 90.4 ns at fast_highcap, and 136.3, 133.0 and 113.4 ns at fast_lowsupply, with a dvdd
+power of 0.171, 0.228 and 0.177 uW. With mode high ground stays at or below 0.028 V and excite at
+or above 1.66 V. This run was made before the buffer's and bias's enable inverters were added;
+the clock generator itself has not changed since. ``benches/crossings_blocks.toml`` runs the
+same bench on the clock generator's schematic, because ``benches/blocks.toml`` keys no layout.
+
+The banks and Cres, each from its own configuration with the crossing corners included
+(``doc/romsi_cref_bank_layout.rst`` and ``doc/romsi_cf_bank_layout.rst`` give the tables): every
+bit weight stays within 0.11% of its binary ratio, the Cref unit is 21.20 fF at slow_lowcap and
+fast_lowsupply and 29.23 fF at fast_highcap, the Cf unit 219.9 and 282.1 fF, and Cres 12.000 Cf
+units at every crossing.
+
+Supply split
+------------
+
+The pfet enable clamps of the bias, buffer and OTA sit on avdd, and they took their gates from
+en, whose high level is dvdd. At supply_split (ff, 70 C, low res and cap, avdd 1.9 V, dvdd 1.7 V)
+the avdd current of the power bench fell from 12.82 uA at fast to 11.86 uA, and the buffer's unity
+gain at 0.45 V from 368 to 330 kHz. The clamps now take a copy of en made on avdd
+(``doc/failures/enable-clamps-supply-split.rst``). With it, on every block drawn and extracted
+(``signoff sim benches/crossings_split.toml power powerdown --corner supply_split,fast``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast
+     - supply_split
+   * - avdd current, active, uA
+     - 12.82
+     - 12.89
+   * - active power, uW
+     - 25.19
+     - 25.28
+   * - avdd current in power-down, nA (at most 200)
+     - 6.73
+     - 6.72
+   * - dvdd current in power-down, nA (at most 200)
+     - 2.96
+     - 2.15
+
+The active power row applies at tt alone, where the macro draws its budget; both corners here are
+at avdd 1.9 V and 70 C. The buffer_loop bench gives the same loop at supply_split as at fast (83.7
+degrees, 368 kHz at 0.45 V).

@@ -187,15 +187,20 @@ the part that a finding guards is not drawn yet, the last column says so.
      - Unit sides are sized for their extracted capacitance inside the dummy ring, from one table that
        ``tools/make_banks.py`` and the bank scripts share. Each bank's row holds the unit fitted over
        the codes within 0.5% of its nominal value at tt, and each bit's ratio at every corner.
-     - Not covered yet. The banks and Cres are not drawn, and ``signoff/pending`` lists them.
+     - The ``cref_unit`` and ``cref_weights`` rows of ``signoff/romsi_cref_bank.toml``, ``cf_unit``
+       and ``cf_weights`` of ``signoff/romsi_cf_bank.toml`` and ``cres_value`` of
+       ``signoff/romsi_cres.toml``, each on its block's extraction, and the offset, function and
+       transfer rows of ``signoff/romsi.toml``, whose benches simulate the drawn banks
    * - Once the buffer, the Cf bank and Cres are drawn, their benches simulate the extraction, which a
        schematic patch never reaches. ``buffer_stability`` would stay at 70.7 deg and the planted
        buffer fault would not be caught.
      - serious
      - A planted fault in a drawn block patches its gdstk script and its schematic alike, so LVS still
        matches and the named row moves.
-     - The faults check of the signoff run, for the buffer fault once the buffer is drawn. The Cf bank
-       and Cres faults still patch schematics, which is right while those blocks are not drawn.
+     - The faults check of each block's signoff run: ``fault_circuit`` in
+       ``signoff/romsi_buffer.toml`` patches the buffer script and schematic, ``fault_circuit_model``
+       in ``signoff/romsi_cf_bank.toml`` the one unit table, and ``fault_cres`` in
+       ``signoff/romsi_cres.toml`` the Cres script and its generator
    * - Drawing the 12 Cres units inside the Cf bank's cell gives netgen 44 MIMs against 32 in the Cf
        schematic and leaves romsi_cres without capacitors, so both LVS runs fail. Judged alone, an
        extracted Cres (3.126 pF with its fringe) against a schematic Cf unit is 4.2% off a 0.5% ratio
@@ -203,7 +208,9 @@ the part that a finding guards is not drawn yet, the last column says so.
      - serious
      - Cres is its own leaf, drawn from the Cf unit cell with its own dummy ring and placed against the
        Cf array in the macro. Its row is absolute, 3.000 pF within 0.5% at tt on the extraction.
-     - Not covered yet. Cres is not drawn.
+     - The LVS and ``cres_value`` row of ``signoff/romsi_cres.toml``, and the resistive rows of
+       ``signoff/romsi.toml`` on the drawn Cres and Cf bank, each from its own extraction. The
+       macro's extraction, which holds both arrays side by side, is not built yet.
    * - Raising the buffer pair's gm against its load's at a fixed current means a lower load gm/ID.
        Halving the load gm raises its overdrive by about 125 mV at 0 C, and the 0.1 V that the pair
        has left at an input of 1.26 V at ss, 1.7 V, 0 C becomes -0.03 V, so the top of the slow span is
@@ -231,4 +238,87 @@ the part that a finding guards is not drawn yet, the last column says so.
      - minor
      - The wire loads between blocks move into the models configuration's fixture once the macro is
        drawn, and the driver regions carry the marker that keeps dvss apart.
-     - Not covered yet. The macro, the banks and Cres are not drawn.
+     - The LVS of the bank and Cres configurations, whose dvss rings carry 81/53. The wire loads of
+       ``cells/romsi_analog.spice`` guard the macro's assembly, which is not built yet, so that part
+       is not covered.
+
+The buffer's input load and the assembled macro
+-----------------------------------------------
+
+Once the noise redesign and the drawn buffer, bias and clock generator had landed, the plan gained
+the repair of the buffer's input capacitance, the rule of few fingers, the macro's LEF and symbol
+and a CPU budget for every bench. The plan was worked through by hand against the landed netlists,
+RTL, layout scripts and gm/ID tables, nothing was simulated, and each finding changed the plan. No
+requirement was eased. Findings on the macro's assembly guard a part that is not built yet, and
+their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The pin paragraph gave the sequencer as RTL but listed neither its mode input nor its
+       mode_held output, and every bench drives the macro's mode pin from mode_held. Driven from a
+       register, mode rises in phase 1 at 1 kHz with Rsen = 1.3 MOhm, vres is kicked by 92 mV and
+       Vout is 66 mV off while valid stays high.
+     - serious
+     - The pin paragraph and the sequencer row list mode and mode_held, and the macro's mode pin is
+       driven from mode_held only, as the datasheet, the symbol's test schematic and the pin map say.
+     - Not covered yet. It guards the macro's assembly, its symbol and pin map, which are not built
+       yet. The ``mode_change`` bench drives mode from mode_held.
+   * - ``layout/devices.py`` drew no 81/53 marker, and every nfet row of romsi_clkgen sits in a p-tap
+       ring on dvss. In the macro the shared substrate joins dvss to avss and the macro's LVS fails.
+     - serious
+     - Every ring and tap tied to dvss carries 81/53, drawn by ``ring()`` in ``layout/devices.py``
+       with every dvss ring, the clock generator's included.
+     - The LVS of ``signoff/romsi_clkgen.toml`` and of the bank and Cres configurations with the
+       markers drawn. The macro's LVS, which shows the two grounds kept apart in one substrate, comes
+       with the macro's assembly and is not built yet.
+   * - The buffer pair made shorter at the same W/L loses Vgs headroom: 43 mV more Vgs at
+       L = 0.5 um, so the 100 mV on the tail at an input of 0.45 V at ss, 1.7 V, 0 C becomes about
+       57 mV.
+     - serious
+     - The pair is sized for equal Vgs, W = 730 um at L = 0.5 um (Vgs 0.272 V, gm/ID 28.0).
+     - ``make buffer-input`` (``doc/buffer_input.rst``) and the ``buffer_input`` row of
+       ``signoff/romsi_buffer.toml``, ``make buffer-noise``, the tail and pair headroom that the
+       ``buffer_loop`` bench prints at 0.45, 0.9 and 1.26 V, the buffer rows of
+       ``doc/crossings.rst`` and the offset row of ``signoff/romsi.toml``
+   * - A rule of 1.5 times the schematic time for a newly drawn block compounds over the banks and
+       Cres to about 3.4 times, and the model bench's four decks at once left about 1,090 CPU s a
+       corner out of the bench sum.
+     - serious
+     - One rule: a CPU budget a bench a corner with every block extracted, the model bench counted
+       as the sum of its decks, and ``.ci/run`` within 240 CPU minutes and 45 minutes on 8 cores,
+       aiming at 30.
+     - The bench and configuration times of the CI run in ``doc/run_time.rst``
+   * - The pfet enable clamps of the buffer, OTA and bias sit on avdd with their gates on bias_en
+       from the dvdd domain. With avdd 1.9 V and dvdd 1.7 V at ff, 70 C each sits at Vsg = 0.2 V,
+       an estimated 30 to 300 nA a clamp.
+     - minor
+     - Run avdd 1.9 V against dvdd 1.7 V at ff, 70 C once as a crossing. If a current moves, the
+       clamps take a copy of en made on avdd.
+     - The supply-split crossing of the powerdown, power and buffer_loop benches in
+       ``doc/crossings.rst``
+   * - Sized for its extracted 250 fF, the Cf unit side becomes about 10.80 um, while romsi_cres's
+       hand-written schematic kept 11.03 um units, 2.1% off, over the 1% that LVS allows.
+     - minor
+     - romsi_cres's schematic takes its unit from the one table as well.
+     - ``tools/make_banks.py`` writes ``cells/romsi_cres.spice`` from ``tools/mim_units.toml``, and
+       the LVS of ``signoff/romsi_cres.toml`` matches it against the drawn Cres
+   * - The plan named the bank pins cref[7:0] and cf[4:0], while the subcircuit, the labels and so
+       Magic's LEF use cref7 to cref0 and cf4 to cf0.
+     - minor
+     - One spelling, cref7 to cref0 and cf4 to cf0, in the plan, labels, LEF, symbol and datasheet.
+     - Not covered yet. It guards the macro's LEF and symbol, which are not built yet. The drawn
+       banks label their pins cref7 to cref0 and cf4 to cf0.
+   * - Three of the seven wire-load estimates (out, clk1, clk2) sit on nets inside romsi_analog,
+       which a fixture cannot reach, and ``benches/romsi_testbench.spice`` also serves the macro's
+       configuration, where the extraction holds the wiring, so an estimate there counts twice.
+     - minor
+     - Once romsi_analog is drawn, the models configuration gives it its layout key; where signoff
+       cannot keep the leaf benches on their leaves' extractions, the estimates go into an include
+       that only the models configuration's decks use.
+     - Not covered yet. It guards the macro's assembly, which is not built yet.

@@ -278,3 +278,221 @@ def strap(x_from, x_to, y, width=2.0):
     """A met4 strap at height y from a capacitor plate at x_from to the met3 column at x_to."""
     box(MET4, min(x_from, x_to - 0.3), y - width / 2, max(x_from, x_to + 0.3), y + width / 2)
     square(VIA3, x_to, y, 0.2)
+
+
+# MIM arrays
+
+METALS = [MET1, MET2, MET3, MET4]
+VIAS = [(VIA1, 0.15), (VIA2, 0.2), (VIA3, 0.2)]
+
+
+def via_stack(x, y, low, high):
+    """Vias at (x, y) from metal low up to metal high (1 to 4), with a pad on every metal between."""
+    for level in range(low, high):
+        cut, size = VIAS[level - 1]
+        square(cut, x, y, size)
+        for metal in (level, level + 1):
+            square(METALS[metal - 1], x, y, 0.5 if metal >= 3 else 0.4)
+
+
+def mim_unit(x, y, size, side, top_to, bottom_to):
+    """A cap_mim_m3_1 unit with its met3 bottom plate, and a stub from each plate toward side (1 right, -1 left).
+
+    (x, y) is the lower left corner of the capacitor. The met4 top stub leaves near the upper edge and ends
+    at x = top_to, and the met2 bottom stub leaves a met3 tongue near the lower edge and ends at
+    x = bottom_to. Returns the heights of the top and bottom stubs.
+    """
+    mim(x, y, size)
+    box(MET3, x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+    edge = x + size + 0.14 if side > 0 else x - 0.14
+
+    # tongue and bottom stub
+    box(MET3, edge, y - 0.14, edge + side * 0.5, y + 0.36)
+    via = edge + side * 0.25
+    square(VIA2, via, y + 0.11, 0.2)
+    box(MET2, via - side * 0.2, y - 0.09, bottom_to, y + 0.31)
+
+    # top stub
+    box(MET4, x + size / 2, y + size - 0.8, top_to, y + size - 0.3)
+    return y + size - 0.55, y + 0.11
+
+
+def mim_dummy(x, y, size, toward):
+    """A dummy cap_mim_m3_1 unit whose top plate is tied to its own bottom plate, so LVS drops it.
+
+    The via3 of the tie sits on a met3 ear 0.6 um beyond the plate edge in direction toward, (1, 0),
+    (-1, 0), (0, 1) or (0, -1). The caller joins the ear to a neighbour's plate or to other met3 of the
+    same net, because a lone ear would sit within 1.34 um of the next capacitor.
+    """
+    mim(x, y, size)
+    box(MET3, x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+    dx, dy = toward
+    middle_x, middle_y = x + size / 2, y + size / 2
+    via_x, via_y = middle_x + dx * (size / 2 + 0.74), middle_y + dy * (size / 2 + 0.74)
+    box(MET3, middle_x + dx * (size / 2 + 0.14) - abs(dy) * 0.25, middle_y + dy * (size / 2 + 0.14) - abs(dx) * 0.25,
+        via_x + dx * 0.25 + abs(dy) * 0.25, via_y + dy * 0.25 + abs(dx) * 0.25)
+    square(VIA3, via_x, via_y, 0.2)
+    box(MET4, min(middle_x, via_x) - 0.25, min(middle_y, via_y) - 0.25,
+        max(middle_x, via_x) + 0.25, max(middle_y, via_y) + 0.25)
+
+
+# MIM arrays with bus channels
+
+MIM_MARGIN = 0.3      # met3 bottom plate beyond capm
+MIM_GAP = 2.0         # capm to capm along a row of units
+CHANNEL_EDGE = 2.0    # capm to the nearest bus of a channel, clear of the 1.34 um of capm.11
+BUS_PITCH, BUS_WIDTH = 1.0, 0.5
+STUB_OFFSET = 1.5     # stub beside a unit's centre, right for the row above its channel
+JOIN_PITCH = 1.5
+
+
+def centroid(rows, columns, counts):
+    """Place counts[key] units of each key on a grid of rows x columns, bottom row first.
+
+    Units go in pairs mirrored about the centre of the grid, so a key with an even count has its
+    centroid there. Keys with odd counts share the pairs nearest the centre, and the other pairs go
+    from the centre out, each to the key with the largest share still to place. Places left over
+    hold None, a dummy unit.
+    """
+    assert rows * columns % 2 == 0, "every place needs a mirror place"
+    assert sum(counts.values()) <= rows * columns, f"{sum(counts.values())} units do not fit {rows} x {columns}"
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    pairs = {tuple(sorted([(r, c), (rows - 1 - r, columns - 1 - c)])) for r in range(rows) for c in range(columns)}
+    queue = iter(sorted(pairs, key=lambda pair: ((pair[0][0] - middle[0]) ** 2 + (pair[0][1] - middle[1]) ** 2, pair)))
+    grid = [[None] * columns for _ in range(rows)]
+
+    # share the middle pairs among odd counts
+    odd = sorted((key for key in counts if counts[key] % 2), key=lambda key: counts[key])
+    for index in range(0, len(odd), 2):
+        for (r, c), key in zip(next(queue), odd[index:index + 2]):
+            grid[r][c] = key
+
+    # give out whole pairs
+    wanted = {key: count // 2 for key, count in counts.items() if count > 1}
+    left = dict(wanted)
+    for pair in queue:
+        if not any(left.values()):
+            break
+        key = max(left, key=lambda key: (left[key] / wanted[key], -counts[key]))
+        left[key] -= 1
+        for r, c in pair:
+            grid[r][c] = key
+    return grid
+
+
+def mim_array(x, y, side, grid, nets, tops, bottoms, slots):
+    """Draw the units of grid in a ring of dummy units, the lower left capm corner at (x, y).
+
+    grid holds the keys of the units by row, bottom row first, and nets[key] their (top, bottom)
+    nets, with None for a dummy. Each unit has a met4 stub from its top plate across a channel of
+    met3 buses and a met3 stub from its bottom plate across a channel of met2 buses, with a via on
+    its own net's bus, so every unit sees the same wiring. Top channels lie below even rows and
+    above odd rows. tops and bottoms set the bus order and slots the places in a channel, so arrays
+    of equal slots share the row pitch. Top buses end on a met4 joiner of each net at the right,
+    whose lower end the caller takes on with bus(net, x, reach=[y]). Bottom buses are tracks that
+    bus() picks up. A dummy has both plates on avss, through the avss bus in its channel or, in the
+    dummy rows, through a met4 strap from the left end of the row.
+
+    Returns the joiner ends {net: (x, y)}, the strap heights and the outline of the array.
+    """
+    rows, columns = len(grid), len(grid[0])
+    bottoms = list(bottoms) + ["avss"]
+    assert len(tops) <= slots and len(bottoms) <= slots, f"{slots} bus places are too few"
+    channel = 2 * CHANNEL_EDGE + (slots - 1) * BUS_PITCH + BUS_WIDTH
+    pitch_x, pitch_y = side + MIM_GAP, side + channel
+    right = x + (columns + 2) * pitch_x - MIM_GAP
+    joins = {net: right + 4.0 + k * JOIN_PITCH for k, net in enumerate(tops)}
+    joint = y - 4.0
+    top_stubs, bottom_stubs = {}, {}
+
+    def band(k):
+        low = y + k * pitch_y + side + CHANNEL_EDGE
+        return low, low + (slots - 1) * BUS_PITCH + BUS_WIDTH
+
+    def level(k, net, order):
+        return band(k)[0] + BUS_WIDTH / 2 + order.index(net) * BUS_PITCH
+
+    # place units and stubs
+    for r in range(-1, rows + 1):
+        for c in range(-1, columns + 1):
+            ux, uy = x + (c + 1) * pitch_x, y + (r + 1) * pitch_y
+            mim(ux, uy, side)
+            box(MET3, ux - MIM_MARGIN, uy - MIM_MARGIN, ux + side + MIM_MARGIN, uy + side + MIM_MARGIN)
+            if r in (-1, rows):
+                continue
+            key = grid[r][c] if 0 <= c < columns else None
+            top, bottom = nets[key] if key is not None else (None, "avss")
+            centre = ux + side / 2
+
+            # cross the bottom channel on met3
+            k = r + 1 if r % 2 == 0 else r
+            above = k == r
+            stub = centre + (STUB_OFFSET if above else -STUB_OFFSET)
+            low, high = band(k)
+            if above:
+                box(MET3, stub - 0.25, low, stub + 0.25, uy)
+            else:
+                box(MET3, stub - 0.25, uy + side, stub + 0.25, high)
+            square(VIA2, stub, level(k, bottom, bottoms), 0.2)
+            bottom_stubs.setdefault((k, bottom), []).append(stub)
+
+            # short a dummy's plates beside its stub
+            if top is None:
+                if above:
+                    box(MET4, stub - 0.25, uy - 1.15, stub + 0.25, uy + 1.0)
+                    square(VIA3, stub, uy - 0.9, 0.2)
+                else:
+                    box(MET4, stub - 0.25, uy + side - 1.0, stub + 0.25, uy + side + 1.15)
+                    square(VIA3, stub, uy + side + 0.9, 0.2)
+                continue
+
+            # cross the top channel on met4
+            k = r if r % 2 == 0 else r + 1
+            above = k == r
+            stub = centre + (STUB_OFFSET if above else -STUB_OFFSET)
+            low, high = band(k)
+            if above:
+                box(MET4, stub - 0.25, low, stub + 0.25, uy + 1.0)
+            else:
+                box(MET4, stub - 0.25, uy + side - 1.0, stub + 0.25, high)
+            square(VIA3, stub, level(k, top, tops), 0.2)
+            top_stubs.setdefault((k, top), []).append(stub)
+
+    # join dummy rows and short their plates on the outer side
+    strap_heights = []
+    for r, outer in ((-1, -1), (rows, 1)):
+        uy = y + (r + 1) * pitch_y
+        edge = uy - 0.9 if outer < 0 else uy + side + 0.9
+        box(MET3, x - MIM_MARGIN, min(uy - MIM_MARGIN, edge - 0.6), right + MIM_MARGIN,
+            max(uy + side + MIM_MARGIN, edge + 0.6))
+        for c in range(-1, columns + 1):
+            centre = x + (c + 1) * pitch_x + side / 2
+            if outer < 0:
+                box(MET4, centre - 0.25, edge - 0.25, centre + 0.25, uy + 1.0)
+            else:
+                box(MET4, centre - 0.25, uy + side - 1.0, centre + 0.25, edge + 0.25)
+            square(VIA3, centre, edge, 0.2)
+        strap_heights.append(uy + side / 2)
+
+    # run top buses to their joiners
+    reach = {}
+    for (k, net), xs in sorted(top_stubs.items()):
+        height = level(k, net, tops)
+        box(MET3, min(xs) - 0.5, height - BUS_WIDTH / 2, joins[net] + 0.3, height + BUS_WIDTH / 2)
+        square(VIA3, joins[net], height, 0.2)
+        reach[net] = max(reach.get(net, joint), height)
+    for net, height in reach.items():
+        box(MET4, joins[net] - 0.25, joint - 0.25, joins[net] + 0.25, height + 0.25)
+        square(VIA3, joins[net], joint, 0.2)
+
+    # lay bottom buses as tracks
+    for (k, net), xs in sorted(bottom_stubs.items()):
+        height = level(k, net, bottoms)
+        box(MET2, min(xs) - 0.3, height - BUS_WIDTH / 2, max(xs) + 0.3, height + BUS_WIDTH / 2)
+        tracks.append((net, height, min(xs) - 0.3, max(xs) + 0.3, BUS_WIDTH))
+
+    units = sum(key is not None for line in grid for key in line)
+    print(f"placed {units} MIM units of {side} um in {rows} x {columns}, {(rows + 2) * (columns + 2) - units} dummies")
+    return {"joints": {net: (joins[net], joint) for net in reach}, "straps": strap_heights, "strap_from": x + 1.0,
+            "left": x - MIM_MARGIN, "right": max(joins.values()) + 0.25, "bottom": y - 1.5,
+            "top": y + (rows + 1) * pitch_y + side + 1.5}

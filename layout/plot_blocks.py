@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ["romsi_core", "romsi_buffer", "romsi_bias", "romsi_clkgen"]
+BLOCKS = ["romsi_core", "romsi_buffer", "romsi_bias", "romsi_clkgen", "romsi_cref_bank", "romsi_cf_bank", "romsi_cres"]
 SPACING = 20.0
 
 # Name each drawn layer with its colour, lowest first
@@ -71,7 +71,7 @@ def render(blocks, target, width, height):
 
 def main():
     render(["romsi_core"], "doc/romsi_core_layout.png", 1100, 1000)
-    render(BLOCKS, "doc/romsi_blocks_layout.png", 1400, 480)
+    render(BLOCKS, "doc/romsi_blocks_layout.png", 1600, 420)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,9 @@ def main():
     # as ABBA and the 5 um cascode source is one finger of the same size.
     mirror = (5, 2, ["gate_p"] * 4, ["gate_p", "avdd", "gate_n", "avdd", "gate_p"])
     cascode_source = (5, 2, ["gate_p"], ["avdd", "cascode_n"])
-    clamps = (0.42, 0.15, ["en", "en"], ["gate_p", "avdd", "enable_b"])
-    bottom = row(0.0, 0.0, [mirror, cascode_source, clamps], nfet=False)
+    clamps = [(0.42, 0.15, ["enable", "enable_b"], ["gate_p", "avdd", "enable"]),
+              (0.42, 0.15, ["en"], ["enable_b", "avdd"])]
+    bottom = row(0.0, 0.0, [mirror, cascode_source] + clamps, nfet=False)
 
     # place beta-multiplier pair and sinks
     # Interleave the eight wide fingers with the unit and the two sinks as W O W U W F W, so that
@@ -31,7 +32,7 @@ def main():
                 (10, 1, ["cascode_n"], ["tail_buf", "ib_buf"])]
     diode = (0.42, 6, ["cascode_n"] * 3, ["cascode_n", "stack1", "stack2", "avss"])
     clamps = [(0.42, 0.15, ["enable_b", "enable_b"], ["gate_n", "avss", "cascode_n"]),
-              (0.42, 0.15, ["en"], ["enable_b", "avss"])]
+              (0.42, 0.15, ["en", "enable_b"], ["enable_b", "avss", "enable"])]
     bottom = row(0.0, bottom - 3.0, cascodes + [diode] + clamps, nfet=True)
 
     # place degeneration resistor
@@ -55,7 +56,7 @@ def main():
     assert start_bottom > bottom + 5.0, "start-up rows run below the resistor"
 
     # Give each net one met3 column, the ports farthest from the rows.
-    order = ["ib_ota", "ib_buf", "en", "avdd", "avss", "tail_ota", "tail_buf", "cascode_n", "enable_b",
+    order = ["ib_ota", "ib_buf", "en", "avdd", "avss", "tail_ota", "tail_buf", "cascode_n", "enable_b", "enable",
              "start", "gate_p", "gate_n", "source_r"]
     columns = {net: -3.0 - (len(order) - k) * COLUMN_PITCH for k, net in enumerate(order)}
     lower_edge = bottom - 2.0

@@ -60,8 +60,8 @@ def main():
     bottom = row(0.0, bottom - 3.0, pair + stack, nfet=False)
 
     # place pfet power-down clamps
-    clamps = [(0.42, 0.15, ["en", "en"], ["ib", "avdd", "pcascode"]),
-              (0.42, 0.15, ["en"], ["disable", "avdd"])]
+    clamps = [(0.42, 0.15, ["enable", "enable"], ["ib", "avdd", "pcascode"]),
+              (0.42, 0.15, ["en", "disable"], ["disable", "avdd", "enable"])]
     bottom = row(0.0, bottom - 3.0, clamps, nfet=False)
 
     # place pfet switches
@@ -110,7 +110,7 @@ def main():
     # place nfet power-down clamps
     clamps = [(0.42, 0.15, ["disable", "disable"], ["nbias", "avss", "ncascode"]),
               (0.42, 0.15, ["disable", "disable"], ["mirror", "avss", "out"]),
-              (0.42, 0.15, ["en"], ["disable", "avss"])]
+              (0.42, 0.15, ["en", "disable"], ["disable", "avss", "enable"])]
     bottom = row(0.0, bottom - 3.0, clamps, nfet=True)
 
     # list sink degeneration
@@ -132,7 +132,7 @@ def main():
     # Give each net one met3 column. g and n sit beside the capacitors and the clocks farthest from
     # them, so a clock meets g or n only where its met3 crosses their met2 at a right angle.
     order = ["g", "n", "avss", "out", "nbias", "avdd", "vref", "fold_plus", "fold_minus", "tail",
-             "mirror", "pcascode", "ncascode", "ib", "en", "disable", "degenerate_plus", "degenerate_minus",
+             "mirror", "pcascode", "ncascode", "ib", "en", "disable", "enable", "degenerate_plus", "degenerate_minus",
              "nstack_lower", "fb", "padtop", "vexc", "clk1a", "clk1a_b", "clk1", "clk1_b", "excite",
              "excite_b", "ground"]
     columns = {net: -3.0 - (len(order) - k) * COLUMN_PITCH for k, net in enumerate(order)}
@@ -158,7 +158,7 @@ def main():
     bus("avdd", columns["avdd"], edge=lower_edge)
 
     # route OTA inner nets
-    for net in ("fold_plus", "fold_minus", "tail", "mirror", "pcascode", "ncascode", "disable",
+    for net in ("fold_plus", "fold_minus", "tail", "mirror", "pcascode", "ncascode", "disable", "enable",
                 "degenerate_plus", "degenerate_minus", "nstack_lower"):
         bus(net, columns[net])
 
