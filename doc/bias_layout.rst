@@ -9,13 +9,13 @@ analog configuration ``signoff/romsi_bias.toml`` holds its DRC, LVS and the star
 Floorplan
 ---------
 
-The block is 79.7 um wide and 135.2 um high. Three transistor rows lie one above the other: the
-pfet mirror, the nfet pair with the output sinks, and the output cascodes with the cascode diode and
-the power-down clamps. The degeneration resistor sits below them, and the start-up, one pfet row and
-one nfet row, sits beside the resistor, away from the core rows. Each row has its own tap ring and a
-met2 track for each of its nets above and below, which reaches its net's met3 wire in a channel on
-the left. The five ports leave that channel on met3 at the bottom edge, each labelled in the top
-cell.
+The block is 81.2 um wide and 139.2 um high. Three transistor rows lie one above the other: the pfet
+mirror with the pfet clamp and both enable pfets, the nfet pair with the output sinks, and the
+output cascodes with the cascode diode, the nfet clamps and both enable nfets. The degeneration
+resistor sits below them, and the start-up, one pfet row and one nfet row, sits beside the resistor,
+away from the core rows. Each row has its own tap ring and a met2 track for each of its nets above
+and below, which reaches its net's met3 wire in a channel on the left. The five ports leave that
+channel on met3 at the bottom edge, each labelled in the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +54,10 @@ height, so they cross no other track.
 Checks and extraction
 ---------------------
 
-The figures below come from one ``signoff run signoff/romsi_bias.toml`` on this tree, which ended
-SIGNOFF PASS. Magic's full rules and the kit's KLayout deck report no error, and the LVS match
-covers 38 devices and 5 ports.
+The figures below come from the CI run of commit 640b7d5 (``signoff run signoff/romsi_bias.toml``
+within ``make check``), which ended SIGNOFF PASS. Magic's full rules and the kit's KLayout deck
+report no error, and the LVS match covers 40 devices and 5 ports. The extraction holds 36 MOS
+devices.
 
 .. list-table::
    :header-rows: 1
@@ -64,11 +65,11 @@ covers 38 devices and 5 ports.
    * - Figure
      - Value
    * - area (romsi_bias.area_um2)
-     - 10774 um2
+     - 11302 um2
    * - wiring capacitance (romsi_bias.wiring_fF)
-     - 344 fF
+     - 373 fF
 
-The largest share of the wiring capacitance is 69 fF between avdd and avss, across the tap rings
+The largest share of the wiring capacitance is 74 fF between avdd and avss, across the tap rings
 and the supply wires. gate_n carries 34 fF to avss and 14 fF to gate_p, against the 10 fF and
 nothing of the estimate that the schematic held before the block was drawn.
 
@@ -83,7 +84,7 @@ The start-up row of the same run, on the extracted bias, gives these figures:
      - fast
    * - bias_startup (startup.time_us), at most 100 us
      - 10.6 us
-     - 12.0 us
+     - 12.1 us
      - 9.3 us
    * - final current on each pin (startup.final_na)
      - 240 nA

@@ -9,16 +9,16 @@ analog configuration ``signoff/romsi_buffer.toml`` holds its DRC, LVS and the bu
 Floorplan
 ---------
 
-The block is 201.1 um wide and 301.9 um high. Three transistor rows lie one above the other: the
-pfet row with the bias mirror, the enable clamps, the mirror load and the two drive halves, the lvt
-input pair with its dummies, and the nfet row with the tail, the sink diode, the sinks and the
-power-down clamps. Contacted n-tap strips stand between the pfet islands, so no pfet lies more than
-15 um from a tap however tall its fingers. The sink gate filter, seven 100 um res_high_po segments,
-lies left of the routing channel, with the nulling and feedback resistors below it. The Miller
-capacitor (88 um square), the filter capacitor (84 um square) and the output capacitor (28 um
-square) lie one above the other to the right of the rows. Each row has its own tap ring and a met2
-track for each of its nets, which reaches its net's met3 column in the channel. The six ports leave
-that channel on met3 at the bottom edge.
+The block is 202.6 um wide and 305.9 um high. Three transistor rows lie one above the other: the
+pfet row with the bias mirror, the pfet clamps with the second enable pfet, the mirror load and the
+two drive halves, the lvt input pair with its dummies, and the nfet row with the tail, the sink
+diode, the sinks and the power-down clamps. Contacted n-tap strips stand between the pfet islands,
+so no pfet lies more than 15 um from a tap however tall its fingers. The sink gate filter, seven
+100 um res_high_po segments, lies left of the routing channel, with the nulling and feedback
+resistors below it. The Miller capacitor (88 um square), the filter capacitor (84 um square) and the
+output capacitor (28 um square) lie one above the other to the right of the rows. Each row has its
+own tap ring and a met2 track for each of its nets, which reaches its net's met3 column in the
+channel. The six ports leave that channel on met3 at the bottom edge.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ that channel on met3 at the bottom edge.
 
 Each finger is as wide as a gate contacted at one end allows while its poly resistance, estimated
 from the sheet resistance, adds under 2% to the noise power of its device, so the extraction holds
-69 MOS devices against the 371 of the buffer drawn in narrow fingers. The sink_gate track lies
+71 MOS devices against the 371 of the buffer drawn in narrow fingers. The sink_gate track lies
 between avss and the static nets of its row, away from out and tail, because a kick from either
 settles only as fast as the sink gate filter.
 
@@ -64,9 +64,9 @@ leave over its top edge and cross no plate of the Miller capacitor.
 Checks and extraction
 ---------------------
 
-The figures below come from one ``signoff run signoff/romsi_buffer.toml -j 3`` on this tree, which
-ended SIGNOFF PASS. Magic's full rules and the kit's KLayout deck report no error, and the LVS match
-covers 51 devices (as netgen merges parallel units) and 6 ports.
+The figures below come from the CI run of commit 640b7d5 (``signoff run signoff/romsi_buffer.toml``
+within ``make check``), which ended SIGNOFF PASS. Magic's full rules and the kit's KLayout deck
+report no error, and the LVS match covers 53 devices (as netgen merges parallel units) and 6 ports.
 
 .. list-table::
    :header-rows: 1
@@ -74,22 +74,22 @@ covers 51 devices (as netgen merges parallel units) and 6 ports.
    * - Figure
      - Value
    * - area (romsi_buffer.area_um2)
-     - 60696 um2
+     - 61959 um2
    * - wiring capacitance (romsi_buffer.wiring_fF)
-     - 3624 fF
+     - 3739 fF
    * - MOS devices in the extraction
-     - 69
+     - 71
 
-The largest wiring capacitances are 816 fF between avdd and avss across the tap rings, 666 fF
-between miller and out, from the fringe of the Miller plates and their straps, and 662 fF between
+The largest wiring capacitances are 868 fF between avdd and avss across the tap rings, 667 fF
+between miller and out, from the fringe of the Miller plates and their straps, and 663 fF between
 sink_gate and avss, in parallel with the filter capacitor. first_stage carries 168 fF to avdd and
 78 fF straight to out.
 
-The buffer_stability row of the same run, on the extracted buffer, gives 82.8, 81.6 and 83.7
-degrees at tt, slow and fast, against at least 60. Its buffer_input row reads 0.707 pF at tt,
+The buffer_stability row of the same run, on the extracted buffer, gives 82.8, 81.6 and 83.8
+degrees at tt, slow and fast, against at least 60. Its buffer_input row reads 0.708 pF at tt,
 against 0.660 pF on the schematic (``doc/buffer_input.rst``).
 
 A planted fault (``tests/faults/buffer_nulling_bypassed.patch``, the fault fault_circuit of
 ``signoff/romsi_buffer.toml``) moves the Miller capacitor's top plate from miller to first_stage in
-the script and in the schematic alike. Run by ``signoff run signoff/romsi_buffer.toml --only
-faults``, the patched block still matched in LVS, and buffer_stability read 40.1 degrees at slow.
+the script and in the schematic alike. In the same run the patched block still
+matched in LVS, and buffer_stability read 40.05 to 41.33 degrees over tt, slow and fast.

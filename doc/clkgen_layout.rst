@@ -47,9 +47,10 @@ phase-1 partner, so both paths see the same track lengths.
 Checks and extraction
 ---------------------
 
-The figures below come from one ``signoff run signoff/romsi_clkgen.toml`` on this tree, which ended
-SIGNOFF PASS. Magic's full rules and the kit's KLayout deck report no error, and the LVS match
-covers 70 devices and 14 ports.
+The figures below come from the CI run of commit 640b7d5 (``signoff run signoff/romsi_clkgen.toml``
+within ``make check``), which ended SIGNOFF PASS. Magic's full rules and the kit's KLayout deck
+report no error, and the LVS match covers 70 devices and 14 ports. The extraction holds 70 MOS
+devices.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +60,11 @@ covers 70 devices and 14 ports.
    * - area (romsi_clkgen.area_um2)
      - 23244 um2
    * - wiring capacitance (romsi_clkgen.wiring_fF)
-     - 877 fF
+     - 901 fF
 
-159 fF of the wiring capacitance lies between dvdd and dvss.
-The busiest clock and gate nodes carry 15 to 21 fF to dvss. The two delay lines' a nodes couple by 3 fF.
+150 fF of the wiring capacitance lies between dvdd and the substrate under the marked dvss rings,
+which Magic keeps as a net of its own (untied_substrate). The busiest clock and gate nodes carry
+15 to 21 fF to that substrate. The two delay lines' a nodes couple by 3 fF.
 
 The gap rows of the same run, on the extracted clock generator, give these figures:
 

@@ -46,22 +46,23 @@ clocks at the top and every other port at the bottom, and each carries its label
        from both
 
 g and N run from the capacitors to the switches and the input pair on the side of the channel
-nearest the capacitors, and the clock wires on the far side. A clock meets g or N only where its met3
-crosses their met2 at a right angle. The folding pair has no dummies of its own, because the feed
-devices at the ends of its diffusion take that place. The cascode, sink and mirror pairs are
+nearest the capacitors, and the clock wires on the far side. A clock meets g or N only where its
+met3 crosses their met2 at a right angle. The folding pair has no dummies of its own, because the
+feed devices at the ends of its diffusion take that place. The cascode, sink and mirror pairs are
 separate islands 2.5 um apart, not one diffusion.
 
-The drop chain must track the degeneration over the res corners, so its strips have the degeneration's
-width and length and share its row. Neighbouring chain strips are joined head to head on met1, and
-only the link between the two halves (nstack_12) and the chain's top end (nstack_lower) use met2
-tracks.
+The drop chain must track the degeneration over the res corners, so its strips have the
+degeneration's width and length and share its row. Neighbouring chain strips are joined head to head
+on met1, and only the link between the two halves (nstack_12) and the chain's top end (nstack_lower)
+use met2 tracks.
 
 Checks and extraction
 ---------------------
 
-The figures below come from ``signoff run signoff/romsi_core.toml --only drc,lvs,pex`` on this tree.
-Magic's full rules and the kit's KLayout deck report no error, and the LVS match covers 75 devices
-and 17 ports.
+The figures below come from the CI run of commit 640b7d5 (``signoff run signoff/romsi_core.toml``
+within ``make check``), which ended SIGNOFF PASS. Magic's full rules and the kit's KLayout deck
+report no error, and the LVS match covers 77 devices and 17 ports. The extraction holds 95 MOS
+devices.
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +70,9 @@ and 17 ports.
    * - Figure
      - Value
    * - area (romsi_core.area_um2)
-     - 62457 um2
+     - 63491 um2
    * - wiring capacitance (romsi_core.wiring_fF)
-     - 1808 fF
+     - 1845 fF
 
 Most of the wiring capacitance is the MIM fringe that the kit's model leaves out: about 370 fF from
 g to N beside the 4 x 1 pF of Ccds and 310 fF on out beside the output load. Between the nets that

@@ -63,16 +63,21 @@ Pins
    * - mode
      - dvdd
      - input
-     - high for the resistive-sensor mode, taken when the bias wakes and held until power-down
+     - high for the resistive-sensor mode, an input of the sequencer, taken when the bias wakes
+       and held until power-down
+   * - mode_held
+     - dvdd
+     - output
+     - the sequencer's held copy of mode, which alone drives the analog macro's mode pin
    * - holdoff[1:0]
      - dvdd
      - input
      - hold-off of holdoff + 2 cycles after the bias is enabled
-   * - cref[7:0]
+   * - cref7 to cref0
      - dvdd
      - input
      - Cref code, 25 fF a step
-   * - cf[4:0]
+   * - cf4 to cf0
      - dvdd
      - input
      - Cf code, Cf = (code + 1) x 250 fF
@@ -159,7 +164,7 @@ never limits the clock. The clock rate of the macro itself is 15 kHz.
 
 The wake-up above is a transistor-level run at tt with the drawn blocks extracted, hold-off code 2
 and Csen = 0.7 pF (``signoff sim benches/datasheet.toml curve_wakeup --corner tt``). The avdd
-current is plotted from a run with gear integration. It is 0.90 nA in power-down and 10.1 uA while
+current is plotted from a run with gear integration. It is 0.60 nA in power-down and 10.1 uA while
 converting, with a spike at each clock edge that the plot clips.
 
 Recovering Csen and choosing codes
@@ -175,9 +180,9 @@ Choose Cref near the middle of your sensor's range, so that Vout sits near vref 
 so that the whole range keeps Vout between 0.6 and 1.2 V, that is Cf at least
 (Csen_max - Csen_min) x 0.9 V / 0.6 V. The OTA and the buffer hold their gain from 0.45 to 1.26 V,
 which leaves margin for the spread of the MIM capacitors over the corners. Because the bank units
-move with process, the slope of Vout against Csen spreads by about -12% to +14% over the corners,
+move with process, the slope of Vout against Csen spreads by about -12% to +13% over the corners,
 so calibrate the gain once against a known capacitance where the absolute value matters. At tt the
-nominal equation recovers Csen within 15.0 fF over the 0.7 to 3.3 pF sweep.
+nominal equation recovers Csen within 11.5 fF over the 0.7 to 3.3 pF sweep.
 
 .. image:: transfer.png
    :width: 100%
@@ -237,8 +242,9 @@ corners, and the offset over 20 mismatch samples at tt. Unless a row says otherw
 are Cref 80, Cf 15, Csen = 2 pF, Gs = 10 nS, Cp1 = 10 pF, Cp2 = 50 pF, 2 pF on vout, vref and vexc
 from 0.9 V through 1 kOhm, and a 15 kHz clock. Every figure comes from ``signoff run
 signoff/romsi.toml`` in the CI run that the README's Results section names. "Extracted" means the
-extractions of the drawn core, buffer, bias and clock generator with the banks and Cres as
-schematics, "schematic" the schematics alone, and "model" the real-number model.
+extractions of all seven drawn blocks (the core, both banks, Cres, the buffer, the bias and the clock
+generator, capacitance only) placed side by side in the testbench, "schematic" the schematics
+alone, and "model" the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -251,62 +257,62 @@ schematics, "schematic" the schematics alone, and "model" the real-number model.
      - Unit
      - Conditions and source
    * - Vout at Csen = 3.3 pF
-     - 0.489
-     - 0.611
-     - 0.715
+     - 0.494
+     - 0.610
+     - 0.711
      - V
      - extracted, ``transfer``
    * - Vout at Csen = 0.7 pF
-     - 1.154
+     - 1.155
      - 1.192
-     - 1.227
+     - 1.226
      - V
      - extracted, ``transfer``
    * - Nonlinearity (INL)
-     - 0.0136
-     - 0.0157
-     - 0.0157
+     - 0.0053
+     - 0.0064
+     - 0.0077
      - % of span
      - best-fit line over eight Csen values from 0.7 to 3.3 pF, extracted, ``transfer``
    * - Gain error
-     - -12.4
-     - -0.6
-     - 13.7
+     - -11.9
+     - -0.5
+     - 13.1
      - %
      - slope against 0.9 V / Cf, extracted, ``transfer``
    * - Csen recovery error
      -
-     - 15.0
+     - 11.5
      -
      - fF
      - nominal equation at tt only, extracted, ``transfer``
    * - Parasitic shift
-     - 0.146
-     - 0.151
-     - 0.177
+     - 0.111
+     - 0.111
+     - 0.138
      - % of span
      - Cp1 from 0 to 10 pF and Cp2 from 0 to 50 pF, Csen 0.7 and 3.3 pF, extracted, ``parasitics``
    * - Offset, Vout - Vref at Csen = Cref
-     - 0.50
-     - 1.57
-     - 2.64
+     - -0.77
+     - 0.98
+     - 2.73
      - mV
      - mean and mean -3 and +3 sigma of 20 mismatch samples at tt, untrimmed, extracted,
        ``offset``
    * - Input-referred noise
-     - 0.88
-     - 1.02
-     - 1.18
+     - 0.90
+     - 1.04
+     - 1.20
      - fF rms
      - estimate from .noise, extracted, ``noise``
    * - Span over noise
-     - 72.0
-     - 73.2
-     - 74.3
+     - 71.9
+     - 73.1
+     - 74.2
      - dB
      - Cp1 = 0, estimate from .noise, extracted, ``noise``
    * - First flagged sample error
-     - 0.0017
+     - 0
      - 0.0017
      - 0.0017
      - % of span
@@ -318,92 +324,92 @@ schematics, "schematic" the schematics alone, and "model" the real-number model.
      - edge
      - extracted, ``wake``
    * - Error after a code change
-     - 0.0018
-     - 0.0028
-     - 0.0049
+     - 0.0006
+     - 0.0013
+     - 0.0014
      - % of span
      - first sample after a change while clk is high, 2 us before it falls, extracted,
        ``code_change``
    * - Resistive nonlinearity (INL)
-     - 0.0030
-     - 0.0038
-     - 0.0099
+     - 0.0065
+     - 0.0083
+     - 0.0114
      - % of span
      - mode high, eight Rsen values from 50 to 130 kOhm at Iref = 10 uA, Cref 0, Cf 15, extracted,
        ``resistive``
    * - Resistive gain error
-     - -0.74
-     - -0.60
-     - -0.56
+     - -0.61
+     - -0.53
+     - -0.51
      - %
      - slope against Cres x Iref / Cf, extracted, ``resistive``
    * - Rsen recovery error
      -
-     - 0.46
+     - 0.41
      -
      - % of 80 kOhm
      - nominal equation at tt only, extracted, ``resistive``
    * - First sample after a mode change
-     - 0.0017
-     - 0.0033
-     - 0.0033
+     - 0
+     - 0.005
+     - 0.005
      - % of span
      - resistive wake-up at 130 kOhm after a capacitive burst, hold-off code 0, extracted,
        ``mode_change``
    * - Active power
      -
-     - 18.56
+     - 18.76
      -
      - uW
      - every supply and reference, tt only, extracted, ``power``
    * - Power-down current on avdd
-     - 0.92
-     - 1.45
-     - 2.20
+     - 0.37
+     - 0.61
+     - 6.73
      - nA
      - clock running, extracted, ``powerdown``
    * - Power-down current on dvdd
-     - 1.58
-     - 1.78
-     - 2.95
+     - 1.60
+     - 1.80
+     - 2.96
      - nA
      - clock running, the macro alone with the sequencer on its own supply, extracted, ``powerdown``
    * - OTA phase margin
-     - 83.1
-     - 83.8
-     - 83.8
+     - 85.0
+     - 85.7
+     - 85.7
      - deg
      - worst of both phases and Cp1 of 0 and 10 pF, extracted, ``ota_loop``
    * - Buffer phase margin
-     - 73.0
-     - 73.5
-     - 73.6
+     - 81.6
+     - 82.8
+     - 83.8
      - deg
      - 2 pF load, extracted, ``buffer_loop``
    * - Bias start-up
      - 9.3
      - 10.6
-     - 12.0
+     - 12.1
      - us
      - to 90% of the final current, extracted, ``startup``
    * - Model against transistors
      -
-     - 0.132
-     - 0.132
+     - 0.196
+     - 0.301
      - mV
      - largest difference over the eight-point Csen sweep, tt and slow only, model and extracted,
        ``model``
    * - Model against transistors, resistive
      -
-     - 0.251
-     - 0.401
+     - 0.140
+     - 0.269
      - mV
      - largest difference over the eight-point Rsen sweep, tt and slow only, model and extracted,
        ``model``
    * - Model against transistors, overload
      -
-     - 0.682
-     - 1.517
+     - 0.562
+     - 1.071
      - mV
      - Cref 80 with a 6 pF sensor and Cref 255 with 0.7 pF, tt and slow only, model and extracted,
        ``model``
@@ -438,9 +444,9 @@ Icarus. It contains the sequencer RTL unchanged and takes the digital pins, the 
 reference voltages as real values, and the sensor as real values (Csen, Gs, Cp1, Cp2, and vres in
 resistive mode). The model bench takes its parameters, Cres among them, from block runs at the
 same corner and compares the model with the transistors over the Csen sweep, where they differ by
-at most 0.132 mV at tt and 0.094 mV at slow, over the Rsen sweep of the resistive mode, where they
-differ by at most 0.251 mV at tt and 0.401 mV at slow, and at a deep overload of each sign, where
-they differ by at most 0.68 mV at tt and 1.52 mV at slow.
+at most 0.196 mV at tt and 0.301 mV at slow, over the Rsen sweep of the resistive mode, where they
+differ by at most 0.140 mV at tt and 0.269 mV at slow, and at a deep overload of each sign, where
+they differ by at most 0.56 mV at tt and 1.07 mV at slow.
 ``model/README.md`` gives its equations and parameters. Print Vout and the recovered Csen for your
 own codes with the parameters extracted at tt (``model/romsi_tt.params``) with
 
@@ -457,12 +463,13 @@ and, in resistive mode, Vout and the recovered vres with
 Drawn blocks
 ------------
 
-Four blocks are drawn, each by its own gdstk script in ``layout/``. Each passes Magic's full rules
+Seven blocks are drawn, each by its own gdstk script in ``layout/``. Each passes Magic's full rules
 and the kit's KLayout deck with no error and matches its schematic in LVS, in its own analog
-configuration. The figures come from ``signoff run signoff/romsi_core.toml``,
-``signoff/romsi_buffer.toml``, ``signoff/romsi_bias.toml`` and ``signoff/romsi_clkgen.toml``. The
-device count is netgen's, after parallel units are merged, and the wiring capacitance is the sum of
-every capacitance that the extraction adds.
+configuration (``signoff/romsi_core.toml``, ``romsi_buffer.toml``, ``romsi_bias.toml``,
+``romsi_clkgen.toml``, ``romsi_cref_bank.toml``, ``romsi_cf_bank.toml`` and ``romsi_cres.toml``),
+in the CI run that the README's Results section names. The device count is the LVS match's, and the
+wiring capacitance is the sum of every capacitance that the extraction adds. The MOS count is that
+of the extracted netlist, which keeps every finger as a device.
 
 .. list-table::
    :header-rows: 1
@@ -470,52 +477,81 @@ every capacitance that the extraction adds.
    * - Block
      - Size (um)
      - Area (um2)
-     - Devices
+     - Devices (LVS)
+     - MOS extracted
      - Ports
      - Wiring capacitance (fF)
    * - romsi_core
-     - 258.4 x 241.7
-     - 62457
-     - 75
+     - 258.4 x 245.7
+     - 63491
+     - 77
+     - 95
      - 17
-     - 1808
+     - 1845
    * - romsi_buffer
-     - 280.9 x 216.0
-     - 60655
+     - 202.6 x 305.9
+     - 61959
      - 53
+     - 71
      - 6
-     - 3533
+     - 3739
    * - romsi_bias
-     - 79.7 x 135.2
-     - 10774
-     - 38
+     - 81.2 x 139.2
+     - 11302
+     - 40
+     - 36
      - 5
-     - 344
+     - 373
    * - romsi_clkgen
      - 145.4 x 159.9
      - 23244
      - 70
+     - 70
      - 14
-     - 877
+     - 901
+   * - romsi_cref_bank
+     - 123.4 x 205.7
+     - 25394
+     - 399
+     - 144
+     - 19
+     - 2286
+   * - romsi_cf_bank
+     - 163.3 x 283.2
+     - 46253
+     - 141
+     - 109
+     - 16
+     - 1861
+   * - romsi_cres
+     - 87.3 x 232.4
+     - 20289
+     - 33
+     - 21
+     - 12
+     - 432
 
 .. image:: romsi_blocks_layout.png
    :width: 100%
 
-From left to right: the core, the buffer, the bias and the clock generator, at one scale. The
-buffer's capacitance is mostly the fringe of its Miller and filter capacitors.
-``doc/core_layout.rst``, ``doc/buffer_layout.rst``, ``doc/bias_layout.rst`` and
-``doc/clkgen_layout.rst`` describe each floorplan and the matching that it draws.
+From left to right: the core, the buffer, the bias, the clock generator, the Cref bank, the Cf bank
+and Cres, at one scale. The buffer's capacitance is mostly the fringe of its capacitors, and the
+banks' the fringe of their MIM units. ``doc/core_layout.rst``, ``doc/buffer_layout.rst``,
+``doc/bias_layout.rst``, ``doc/clkgen_layout.rst``, ``doc/romsi_cref_bank_layout.rst`` and
+``doc/romsi_cf_bank_layout.rst`` describe each floorplan and the matching that it draws.
 
 What was not run
 ----------------
 
 - Mismatch is run for the offset alone (20 samples at tt). The other rows are nominal at each corner.
 - Noise is an estimate from .noise, as above.
-- The drawn core, buffer, bias and clock generator are extracted with capacitance only. The Cref
-  and Cf banks and Cres are not drawn yet and are schematics with junction areas and estimated wire
-  loads, and the macro is not assembled, so no wire between blocks is extracted.
+- Every drawn block is extracted with capacitance only. The macro is not assembled yet, so no wire
+  between blocks is extracted.
 - The sequencer's layout from the flow is checked by the router's DRC count and by static timing
   only. Its GDS was not run through Magic or KLayout DRC or through LVS.
 - Runs at further crossings of supply, temperature and process are recorded in ``doc/crossings.rst``.
-  Every figure there meets its limit. They were not run again with the drawn buffer and clock
-  generator. The 1 kHz resistive sweep was run at tt, slow and fast only.
+  Every figure there meets its limit. The macro benches there, apart from the supply-split runs of
+  the power and powerdown benches, were run before the banks and Cres were drawn and have not been
+  run again since, while each drawn block's shortest bench was run on
+  its extraction at the crossings. The 1 kHz resistive sweep was run at tt, slow and fast only,
+  before the buffer's repair.

@@ -267,8 +267,10 @@ their rows say so.
      - serious
      - The pin paragraph and the sequencer row list mode and mode_held, and the macro's mode pin is
        driven from mode_held only, as the datasheet, the symbol's test schematic and the pin map say.
-     - Not covered yet. It guards the macro's assembly, its symbol and pin map, which are not built
-       yet. The ``mode_change`` bench drives mode from mode_held.
+     - The pin maps of the README and datasheet list mode and mode_held and say that the macro's
+       mode pin is driven from mode_held only, and the ``mode_change`` bench drives it so. The
+       symbol's test schematic guards the macro's assembly, which is not built yet, so that part is
+       not covered.
    * - ``layout/devices.py`` drew no 81/53 marker, and every nfet row of romsi_clkgen sits in a p-tap
        ring on dvss. In the macro the shared substrate joins dvss to avss and the macro's LVS fails.
      - serious
@@ -312,8 +314,9 @@ their rows say so.
        Magic's LEF use cref7 to cref0 and cf4 to cf0.
      - minor
      - One spelling, cref7 to cref0 and cf4 to cf0, in the plan, labels, LEF, symbol and datasheet.
-     - Not covered yet. It guards the macro's LEF and symbol, which are not built yet. The drawn
-       banks label their pins cref7 to cref0 and cf4 to cf0.
+     - The drawn banks label their pins cref7 to cref0 and cf4 to cf0, and the pin maps of the
+       README and datasheet spell them so. The LEF and symbol guard the macro's assembly, which is
+       not built yet, so that part is not covered.
    * - Three of the seven wire-load estimates (out, clk1, clk2) sit on nets inside romsi_analog,
        which a fixture cannot reach, and ``benches/romsi_testbench.spice`` also serves the macro's
        configuration, where the extraction holds the wiring, so an estimate there counts twice.

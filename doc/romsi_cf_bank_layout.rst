@@ -121,7 +121,8 @@ Checks and extraction
 ---------------------
 
 The figures below come from ``signoff run signoff/romsi_cf_bank.toml`` and ``signoff run
-signoff/romsi_cres.toml`` on this tree, which both ended SIGNOFF PASS. Magic's full rules and the
+signoff/romsi_cres.toml`` in the CI run of commit 640b7d5 (within ``make check``), which both
+ended SIGNOFF PASS. Magic's full rules and the
 kit's KLayout deck report no error in either block.
 
 .. list-table::

@@ -83,11 +83,12 @@ plates of the others: 0.042 fF for bit 0 (0.17% of its unit), falling to 0.007 f
 Checks and extraction
 ---------------------
 
-The figures below come from one ``signoff run signoff/romsi_cref_bank.toml`` on this tree, which
-ended SIGNOFF PASS. Magic's full rules and the kit's KLayout deck report no error, and netgen
-matches 171 devices and 83 nets, as it merges the parallel units of each bit, with 19 ports. The
-extracted netlist holds 144 MOS, 255 units, 69 dummy units and 905 wiring capacitors, against 144
-MOS and 255 units in the schematic.
+The figures below come from ``signoff run signoff/romsi_cref_bank.toml`` in the CI run of commit
+640b7d5 (within ``make check``), which ended SIGNOFF PASS. Magic's full rules and the kit's KLayout
+deck report no error, and the LVS match covers 399 devices and 19 ports (netgen's own report counts
+171 devices and 83 nets once it merges the parallel units of each bit). The extracted netlist holds
+144 MOS, 255 units, 69 dummy units and 905 wiring capacitors, against 144 MOS and 255 units in the
+schematic.
 
 .. list-table::
    :header-rows: 1

@@ -69,3 +69,172 @@ clock generator and the buffer before its repair drawn, and the banks and Cres a
 1.663 mV with the 1 us cap alone, 55.9 s and 1.663 mV with both, and 211 s and 1.6637 mV with
 reltol 1e-4. There the old settings were the farther from the reference. Those runs were made in a
 work folder that no longer exists, and the tree they ran has since changed.
+
+The CI run
+----------
+
+The ``.ci/run`` of commit 640b7d5 on a clean clone with an empty HOME finished in 899 s of wall
+time, with 5683 CPU seconds of user time (95 CPU minutes) and 61 s of system time, as
+``/usr/bin/time`` reported for the whole script. Before the drawn buffer was repaired and the step cap and KLU were set, the same script took
+2915 s and 302 CPU minutes, as measured in the review of the buffer's input load.
+
+Each configuration's time, as ``make check`` printed it (four configurations at a time, the
+longest first):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Time
+   * - ``signoff/romsi.toml``
+     - 768 s
+   * - ``signoff/romsi_core.toml``
+     - 205 s
+   * - ``signoff/romsi_clkgen.toml``
+     - 224 s
+   * - ``signoff/romsi_buffer.toml``
+     - 30 s
+   * - ``signoff/romsi_cf_bank.toml``
+     - 24 s
+   * - ``signoff/romsi_cres.toml``
+     - 14 s
+   * - ``signoff/romsi_cref_bank.toml``
+     - 11 s
+   * - ``signoff/romsi_bias.toml``
+     - 5 s
+
+Each bench's time a corner in the same run is the time from the writing of its deck to the last
+write of its ngspice log, read from the file times of its run folder. The machine ran up to four
+configurations at once, each with its runs side by side, so a run's wall time also holds the time
+it waited for a core. A single-thread ngspice run cannot take more CPU time than wall time, so each
+figure bounds that run's CPU time from above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (configuration)
+     - tt
+     - slow
+     - fast
+     - Budget a corner
+   * - transfer (romsi)
+     - 255 s
+     - 249 s
+     - 256 s
+     - 300 s
+   * - parasitics (romsi)
+     - 265 s
+     - 263 s
+     - 263 s
+     - 300 s
+   * - code_change (romsi)
+     - 203 s
+     - 198 s
+     - 178 s
+     - 300 s
+   * - resistive (romsi)
+     - 178 s
+     - 154 s
+     - 166 s
+     - 300 s
+   * - wake (romsi)
+     - 309 s
+     - 303 s
+     - 299 s
+     - 480 s
+   * - mode_change (romsi)
+     - 92 s
+     - 94 s
+     - 75 s
+     - 180 s
+   * - power (romsi, tt only)
+     - 82 s
+     -
+     -
+     - 150 s
+   * - powerdown (romsi)
+     - 25 s
+     - 24 s
+     - 30 s
+     - 150 s
+   * - offset (romsi, 20 samples at tt)
+     - 21 to 66 s a sample, 730 s in all
+     -
+     -
+     - 90 s a sample
+   * - model (romsi, tt and slow)
+     - 308 s of wall time
+     - 300 s of wall time
+     -
+     - 900 s, sum of its decks
+   * - noise (romsi)
+     - 6 s
+     - 8 s
+     - 9 s
+     -
+   * - ota_loop (romsi)
+     - 15 s
+     - 14 s
+     - 23 s
+     -
+   * - buffer_loop (romsi)
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - startup (romsi)
+     - 2 s
+     - 2 s
+     - 4 s
+     -
+   * - flow (romsi, no corner)
+     - 124 s
+     -
+     -
+     - 300 s
+   * - logic (romsi, no corner)
+     - under 1 s
+     -
+     -
+     -
+   * - transfer (romsi_core)
+     - 199 s
+     - 199 s
+     - 194 s
+     - 300 s
+   * - clkgen (romsi_clkgen)
+     - 216 s
+     - 215 s
+     - 222 s
+     -
+   * - buffer_loop, buffer_input (romsi_buffer)
+     - 1 s, 1 s
+     - 2 s
+     - 2 s
+     -
+   * - startup (romsi_bias)
+     - 3 s
+     - 4 s
+     - 2 s
+     -
+   * - cref_bank (romsi_cref_bank)
+     - 2 s
+     - 2 s
+     - 2 s
+     -
+   * - romsi_cf_bank (romsi_cf_bank)
+     - 9 s
+     - 9 s
+     - 9 s
+     -
+   * - romsi_cres, romsi_cres_switch (romsi_cres)
+     - 1 s, 1 s
+     - 1 s
+     - 1 s
+     -
+
+The model bench runs its decks four at a time, so its wall time undercounts its CPU time. Run
+alone at tt (``signoff sim signoff/romsi.toml model --corner tt -j 1``, with the enable clamps as
+they stood before their avdd copy was added), the bench and its decks took 586 CPU seconds of user
+time against the 900 s budget. The slow corner was not timed alone. The five planted faults took
+under 40 s in all.

@@ -32,43 +32,47 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 
 ## Results
 
-Figures from one `.ci/run` of commit df85865 on a clean clone with an empty HOME, which ran the five
-configurations of `signoff/` in 2693 s in all. The core, buffer, bias and clock generator are
-drawn, and every bench that holds one of them simulates its extraction (capacitance only). The
-Cref and Cf banks and Cres are not drawn yet and are simulated from their schematics, with
-junction areas and estimated wire loads ("extracted" below). The worst figure is taken over tt
-(1.8 V, 27 C), slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap),
-except where a row names one corner.
+Figures from one `.ci/run` of commit 640b7d5 on a clean clone with an empty HOME, which ran the eight
+configurations of `signoff/` and finished in 899 s (5683 CPU seconds of user time, 95 CPU minutes).
+All seven analog blocks are drawn, and every bench that holds one of them simulates its extraction
+(capacitance only). The macro is not assembled yet, so the blocks sit side by side in the testbench
+with no extracted wire between them ("extracted" below). The worst figure is taken over tt (1.8 V,
+27 C), slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap), except
+where a row names one corner.
 
 | row | worst figure | where | limit | status | from |
 |---|---|---|---|---|---|
-| inl | 0.0157 % of span | tt | at most 0.25 | met | extracted, `transfer` |
-| inl (romsi_core configuration) | 0.0144 % of span | slow | at most 0.25 | met | extracted core, `transfer` |
-| parasitic_shift | 0.177 % of span | fast | at most 0.2 | met | extracted, `parasitics` |
-| offset | 2.64 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted, `offset` |
-| noise | 1.18 fF rms (estimate from .noise) | fast | at most 2 | met | extracted, `noise` |
-| wake_error | 0.0017 % of span | all | at most 0.1 | met | extracted, `wake` |
+| inl | 0.0077 % of span | fast | at most 0.25 | met | extracted, `transfer` |
+| inl (romsi_core configuration) | 0.0115 % of span | fast | at most 0.25 | met | extracted core, other blocks as schematics, `transfer` |
+| parasitic_shift | 0.138 % of span | fast | at most 0.2 | met | extracted, `parasitics` |
+| offset | 2.73 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted, `offset` |
+| noise | 1.20 fF rms (estimate from .noise) | fast | at most 2 | met | extracted, `noise` |
+| wake_error | 0.0017 % of span | tt | at most 0.1 | met | extracted, `wake` |
 | wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | extracted, `wake` |
-| powerdown_current | 2.20 nA | fast | at most 200 | met | extracted, `powerdown` |
-| powerdown_dvdd (own row) | 2.95 nA | fast | at most 200 | met | extracted, `powerdown` |
-| active_power | 18.56 uW | tt | at most 22 | met | extracted, `power` |
-| function_typical | 15.0 fF | tt | at most 26 | met | extracted, `transfer` |
-| function_gain | 13.66 % | fast | within +/-20 | met | extracted, `transfer` |
-| ota_stability | 83.1 deg | slow | at least 60 | met | extracted, `ota_loop` |
-| buffer_stability | 72.95 deg | slow | at least 60 | met | extracted buffer, `buffer_loop` |
-| buffer_stability (romsi_buffer configuration) | 72.96 deg | slow | at least 60 | met | extracted buffer, `buffer_loop` |
-| bias_startup (also romsi_bias configuration) | 11.96 us | slow | at most 100 | met | extracted bias, `startup` |
+| powerdown_current | 6.73 nA | fast | at most 200 | met | extracted, `powerdown` |
+| powerdown_dvdd (own row) | 2.96 nA | fast | at most 200 | met | extracted, `powerdown` |
+| active_power | 18.76 uW | tt | at most 22 | met | extracted, `power` |
+| function_typical | 11.5 fF | tt | at most 26 | met | extracted, `transfer` |
+| function_gain | 13.10 % | fast | within +/-20 | met | extracted, `transfer` |
+| ota_stability | 85.0 deg | slow | at least 60 | met | extracted, `ota_loop` |
+| buffer_stability | 81.6 deg | slow | at least 60 | met | extracted buffer, `buffer_loop` |
+| buffer_stability (romsi_buffer configuration) | 81.6 deg | slow | at least 60 | met | extracted buffer, `buffer_loop` |
+| buffer_input (own row, romsi_buffer configuration) | 0.708 pF | tt | at most 0.8 | met | extracted buffer, `buffer_input` |
+| bias_startup (also romsi_bias configuration) | 12.1 us | slow | at most 100 | met | extracted bias, `startup` |
 | clkgen_gap12, clkgen_gap21 (own rows, romsi_clkgen configuration) | 161.5 and 156.6 ns | slow | 50 to 200 | met | extracted clock generator, `clkgen` |
-| code_change (own row) | 0.0049 % of span | slow | at most 0.1 | met | extracted, `code_change` |
-| resistive_inl (own row) | 0.0099 % of span | slow | at most 0.25 | met | extracted, `resistive` |
-| resistive_gain (own row) | -0.74 % | slow | within +/-20 | met | extracted, `resistive` |
-| resistive_ends (own row) | 0.49 % of span | fast | at most 25 | met | extracted, `resistive` |
-| resistive_recovery (own row) | 0.46 % of the 80 kOhm range | tt | at most 1 | met | extracted, `resistive` |
-| mode_change (own row) | 0.0033 % of span | tt, fast | at most 0.1 | met | extracted, `mode_change` |
-| span_over_noise (stretch) | 71.98 dB (estimate from .noise) | fast | at least 70 | met, gates nothing | extracted, `noise` |
-| model_agreement | 0.132 mV | tt | at most 2 | met | model against extracted, `model` (tt and slow) |
-| model_resistive_agreement (own row) | 0.401 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
-| model_overload_agreement (own row) | 1.517 mV | slow | at most 5 | met | model against extracted, `model` (tt and slow) |
+| cref_unit, cref_weights (own rows, romsi_cref_bank configuration) | -0.042 % at tt, 0.077 % at fast | | within +/-0.5, at most 0.5 | met | extracted Cref bank, `cref_bank` |
+| cf_unit, cf_weights (own rows, romsi_cf_bank configuration) | -0.022 % at tt, 0.110 % at fast | | within +/-0.5, at most 0.5 | met | extracted Cf bank, `romsi_cf_bank` |
+| cres_value (own row, romsi_cres configuration) | -0.025 % (2999.2 fF) | tt | within +/-0.5 | met | extracted Cres, `romsi_cres` |
+| code_change (own row) | 0.0014 % of span | slow | at most 0.1 | met | extracted, `code_change` |
+| resistive_inl (own row) | 0.0114 % of span | slow | at most 0.25 | met | extracted, `resistive` |
+| resistive_gain (own row) | -0.61 % | slow | within +/-20 | met | extracted, `resistive` |
+| resistive_ends (own row) | 0.47 % of span | fast | at most 25 | met | extracted, `resistive` |
+| resistive_recovery (own row) | 0.41 % of the 80 kOhm range | tt | at most 1 | met | extracted, `resistive` |
+| mode_change (own row) | 0.005 % of span | tt | at most 0.1 | met | extracted, `mode_change` |
+| span_over_noise (stretch) | 71.89 dB (estimate from .noise) | fast | at least 70 | met, gates nothing | extracted, `noise` |
+| model_agreement | 0.301 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
+| model_resistive_agreement (own row) | 0.269 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
+| model_overload_agreement (own row) | 1.071 mV | slow | at most 5 | met | model against extracted, `model` (tt and slow) |
 | logic_failures | 0 failures | Icarus | at most 0 | met | model with the sequencer RTL, `logic` |
 | logic_checks | 91 checks | Icarus | at least 10 | met | model with the sequencer RTL, `logic` |
 | logic_reset_unknowns | 0 outputs | Icarus | at most 0 | met | model and sequencer RTL, `logic` |
@@ -79,33 +83,40 @@ except where a row names one corner.
 Every configuration ends SIGNOFF PASS. Each drawn block has zero errors in Magic's full rules and
 in the kit's KLayout deck and matches its schematic in LVS in its own configuration:
 
-| configuration | time in that run | drawn block | area | LVS match | extracted wiring |
-|---|---|---|---|---|---|
-| `signoff/romsi.toml` (models) | 2579 s | none of its own | | | |
-| `signoff/romsi_core.toml` | 366 s | romsi_core | 62457 um2 | 75 devices, 17 ports | 1808 fF |
-| `signoff/romsi_buffer.toml` | 19 s | romsi_buffer | 60655 um2 | 53 devices, 6 ports | 3533 fF |
-| `signoff/romsi_bias.toml` | 6 s | romsi_bias | 10774 um2 | 38 devices, 5 ports | 344 fF |
-| `signoff/romsi_clkgen.toml` | 216 s | romsi_clkgen | 23244 um2 | 70 devices, 14 ports | 877 fF |
+| configuration | time in that run | drawn block | area | LVS match | MOS in the extraction | extracted wiring |
+|---|---|---|---|---|---|---|
+| `signoff/romsi.toml` (models) | 768 s | none of its own | | | | |
+| `signoff/romsi_core.toml` | 205 s | romsi_core | 63491 um2 | 77 devices, 17 ports | 95 | 1845 fF |
+| `signoff/romsi_buffer.toml` | 30 s | romsi_buffer | 61959 um2 | 53 devices, 6 ports | 71 | 3739 fF |
+| `signoff/romsi_bias.toml` | 5 s | romsi_bias | 11302 um2 | 40 devices, 5 ports | 36 | 373 fF |
+| `signoff/romsi_clkgen.toml` | 224 s | romsi_clkgen | 23244 um2 | 70 devices, 14 ports | 70 | 901 fF |
+| `signoff/romsi_cref_bank.toml` | 11 s | romsi_cref_bank | 25394 um2 | 399 devices, 19 ports | 144 | 2286 fF |
+| `signoff/romsi_cf_bank.toml` | 24 s | romsi_cf_bank | 46253 um2 | 141 devices, 16 ports | 109 | 1861 fF |
+| `signoff/romsi_cres.toml` | 14 s | romsi_cres | 20289 um2 | 33 devices, 12 ports | 21 | 432 fF |
 
 `make check` ran them four at a time, the longest first, so the whole check lasted about as long as
-the models configuration. Its five planted faults are caught: a broken fold in the drawn core by
-LVS, the buffer's bypassed nulling resistor, planted in its layout script and schematic alike, by
-`buffer_stability` (30.65 deg at slow), a Cf bank generator slip by `model_agreement` (84.8 mV at
-slow), the Cres bottom-plate phases swapped by `resistive_gain` (-199.4 % at fast) and a hold-off
-count one edge short by `logic_failures` (12 failures).
+the models configuration. Five planted faults are caught, each in the configuration that holds the
+shortest bench with a row that it moves: a broken fold in the drawn core by LVS, the buffer's
+bypassed nulling resistor, planted in its layout script and schematic alike, by `buffer_stability`
+(40.05 deg at slow), bit 3 of the Cf bank given 7 units in the one unit table by `cf_weights`
+(10.43 % at fast), the Cres bottom-plate phases swapped in its generator and layout script by
+`cres_phase2` (3385 fF at slow), and a hold-off count one edge short by `logic_failures`
+(12 failures). `doc/run_time.rst` gives each bench's time a corner in that run against its budget.
 
-At tt the eight-point sweep gives Vout from 0.611 to 1.192 V with an INL of 0.0157% of span. The
-spans at slow (0.715 to 1.227 V) and fast (0.489 to 1.154 V) follow the MIM model's corners, as
+At tt the eight-point sweep gives Vout from 0.610 to 1.192 V with an INL of 0.0064% of span. The
+spans at slow (0.711 to 1.226 V) and fast (0.494 to 1.155 V) follow the MIM model's corners, as
 `function_gain` shows. In resistive mode, with a 2 pF electrode and its shunt left on the pads, the
-Rsen sweep from 50 to 130 kOhm at Iref = 10 uA gives Vout from 0.603 to 1.200 V at every corner.
+Rsen sweep from 50 to 130 kOhm at Iref = 10 uA gives Vout from 0.602 to 1.200 V at every corner.
 The drawn blocks are described, with their plots, in `doc/core_layout.rst`, `doc/buffer_layout.rst`,
-`doc/bias_layout.rst` and `doc/clkgen_layout.rst`.
+`doc/bias_layout.rst`, `doc/clkgen_layout.rst`, `doc/romsi_cref_bank_layout.rst` and
+`doc/romsi_cf_bank_layout.rst`, and the buffer's input capacitance in `doc/buffer_input.rst`.
 
-`signoff/pending`, which CI prints, lists the rows that are not met and the parts that are not built
-yet: the two banks and Cres, which are not drawn, and the assembled macro. Block figures that hold
-no locked row are recorded in `doc/clkgen.rst` and `doc/ota_gain.rst`, the 1 kHz resistive sweep up
-to 1.3 MOhm in `doc/resistive_sweep.rst`, runs at the crossings of the specification's ranges in
-`doc/crossings.rst`, and each design failure met so far, with its cause and fix, in `doc/failures/`.
+`signoff/pending`, which CI prints, lists what is not built yet: the assembled macro, with its LEF,
+its LVS and the INL row on the whole extracted macro. Block figures that hold no locked row are
+recorded in `doc/clkgen.rst`, `doc/ota_gain.rst`, `doc/buffer_noise.rst` and
+`doc/buffer_input.rst`, the 1 kHz resistive sweep up to 1.3 MOhm in `doc/resistive_sweep.rst`, runs
+at the crossings of the specification's ranges in `doc/crossings.rst`, and each design failure met
+so far, with its cause and fix, in `doc/failures/`.
 
 ## Tools
 
@@ -135,8 +146,8 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-Draw the core, buffer, bias and clock generator into build/layout/NAME.gds (CI does this before
-every run):
+Draw the core, buffer, bias, clock generator, both banks and Cres into build/layout/NAME.gds (CI
+does this before every run):
 
     make layout
 
@@ -149,15 +160,16 @@ or, in resistive mode, for your own vres values:
     make model MODE=1 VRES="0.5 1.3" CREF=0 CF=15
 
 The model prints nine Csen points in 0.08 s. The transistor sweep of eight points at tt
-(`signoff sim signoff/romsi.toml transfer --corner tt`) took 350 s on one thread here, with other
-simulations sharing the machine. A sample outside the linear span is printed as clipped, with no
+(`signoff sim signoff/romsi.toml transfer --corner tt -j 1`) took 205 CPU seconds here with every
+block drawn and extracted. A sample outside the linear span is printed as clipped, with no
 recovered value.
 
 Route the sequencer in the stock flow and print its DRC count and its setup and hold slack:
 
     make flow
 
-`make clkgen` and `make ota-gain` run block benches at the three corners, `make resistive-sweep`
+`make clkgen` and `make ota-gain` run block benches at the three corners, `make buffer-noise` and
+`make buffer-input` record the buffer's noise and input capacitance in `doc/`, `make resistive-sweep`
 runs the 1 kHz resistive sweep at the three corners (about 15 CPU minutes each), `make plots` draws the
 datasheet's plots from their own runs, and `make gmid` rebuilds the gm/ID tables in `tools/gmid/`
 from ngspice sweeps. The datasheet is `doc/datasheet.rst`.
@@ -173,10 +185,11 @@ from ngspice sweeps. The datasheet is `doc/datasheet.rst`.
 | clk | dvdd | input | 15 kHz, high in phase 1 (reset), low in phase 2 (amplify) |
 | rst_n | dvdd | input | asynchronous reset of the sequencer, active low |
 | en | dvdd | input | synchronous to clk, high to convert, low for power-down |
-| mode | dvdd | input | high for the resistive-sensor mode, taken when the bias wakes and held until power-down |
+| mode | dvdd | input | high for the resistive-sensor mode, an input of the sequencer, taken when the bias wakes and held until power-down |
+| mode_held | dvdd | output | the sequencer's held copy of mode, which alone drives the analog macro's mode pin |
 | holdoff[1:0] | dvdd | input | hold-off of holdoff + 2 cycles after the bias is enabled |
-| cref[7:0] | dvdd | input | Cref = code x 25 fF, code 80 is 2.000 pF |
-| cf[4:0] | dvdd | input | Cf = (code + 1) x 250 fF, code 15 is 4.000 pF |
+| cref7 to cref0 | dvdd | input | Cref = code x 25 fF, code 80 is 2.000 pF |
+| cf4 to cf0 | dvdd | input | Cf = (code + 1) x 250 fF, code 15 is 4.000 pF |
 | padtop | analog | output | excitation side of the sensor |
 | padbot | analog | input | sensing side of the sensor, node N |
 | vres | analog | input | resistive sensor, driven by your reference current, 0.5 to 1.3 V |
@@ -184,7 +197,10 @@ from ngspice sweeps. The datasheet is `doc/datasheet.rst`.
 | valid | dvdd | output | high from the first valid sample until en falls |
 
 The first valid sample is taken at rising edge holdoff + 4 after the edge that samples en high, so
-the default code 2 flags edge 6.
+the default code 2 flags edge 6. Drive the analog macro's mode pin from mode_held and never from a
+register of your own: mode_held changes only at the edge that wakes the bias and at power-down,
+before any sample is flagged, while a mode raised in phase 1 of a conversion kicks vres and spoils
+the sample with valid still high.
 
 ## Files
 
@@ -195,8 +211,8 @@ the default code 2 flags edge 6.
 | model/ | romsi.sv, the real-number model, with its parameter extraction and the model bench |
 | flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | ngspice decks, the testbench fixture, the sequencer co-simulation harness, the Icarus benches of the sequencer and `measure.py` |
-| layout/ | `devices.py`, the device and wiring helpers, one gdstk script a drawn block (`romsi_core.py`, `romsi_buffer.py`, `romsi_bias.py`, `romsi_clkgen.py`), and `plot_blocks.py`, which renders them |
-| tools/ | the gm/ID table builder, the bank netlist writer and the datasheet plot script |
-| signoff/ | the five configurations, the locked limits copies and the pending list |
+| layout/ | `devices.py`, the device and wiring helpers, one gdstk script a drawn block (`romsi_core.py`, `romsi_buffer.py`, `romsi_bias.py`, `romsi_clkgen.py`, `romsi_cref_bank.py`, `romsi_cf_bank.py`, `romsi_cres.py`), and `plot_blocks.py`, which renders them |
+| tools/ | the gm/ID table builder, the bank netlist writer, the MIM unit table that it and the bank scripts read, and the datasheet plot script |
+| signoff/ | the eight configurations, the locked limits copies and the pending list |
 | tests/ | unit tests of the measurement script, and the planted faults in `faults/` |
 | doc/ | datasheet and its plots, design review, crossing runs, block figures, the layout plot and design failure notes |

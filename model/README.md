@@ -90,8 +90,8 @@ Without `+params=FILE` the model is the ideal converter of the specification. It
 25 and 250 fF, a Cres of 3 pF, an OTA gain of 80 dB and no parasitics or offsets, clips vout to
 0.45 V and to avdd - 0.44 V, and gives 0 V below the lowest specified supply of 1.7 V. A parameter file holds one
 `name value` line for each of the parameters below, in SI units, and the model stops with an error
-on a missing file, an unknown name or a missing parameter. `romsi_tt.params` is the set extracted at
-tt.
+on a missing file, an unknown name or a missing parameter. `romsi_tt.params` is the set extracted
+at tt from the block runs of the `.ci/run` that the project README's Results section names.
 
 | name | meaning | block run |
 |---|---|---|
@@ -110,8 +110,8 @@ tt.
 | swing_low, swing_headroom | lowest vout, and headroom of the highest below avdd, in a deep overload | charge amplifier with both banks and the buffer, at the moment the macro samples, with a 6 pF sensor at Cref 80 and 0.7 pF at Cref 255 |
 | brownout | lowest avdd that holds the OTA bias within 10% | bias DC sweep of avdd |
 
-The bias, buffer and core runs use the same netlists as the transistor benches, including the
-extracted romsi_core. The model takes each code at its binary weight times the fitted unit, as an
+The block runs use the same netlists as the transistor benches, so every drawn block enters them
+from its extraction. The model takes each code at its binary weight times the fitted unit, as an
 integrator would, so a bank with a wrong unit count shows up as a model error instead of being
 absorbed.
 
@@ -130,8 +130,8 @@ reference.
 
 | corner | model.error_mv | model.resistive_error_mv | model.overload_error_mv |
 |---|---|---|---|
-| tt | 0.132 mV | 0.251 mV | 0.682 mV |
-| slow | 0.094 mV | 0.401 mV | 1.517 mV |
+| tt | 0.196 mV | 0.140 mV | 0.562 mV |
+| slow | 0.301 mV | 0.269 mV | 1.071 mV |
 | limit | 2 mV | 2 mV | 5 mV |
 
 These figures come from the `.ci/run` that the project README's Results section names. A run of one
