@@ -15,9 +15,11 @@ Before the repair
 -----------------
 
 With the tripled input pair (W = 900 um, L = 2 um each) an .ac probe of the schematic with its bias
-at tt read 2.25 pF from 10 to 100 kHz, against 0.75 pF for the buffer of the resistive-mode
-landing. That figure comes from the design review of the buffer's input load and was not run here
-again.
+at tt read 2.25 pF from 10 to 100 kHz, against 0.75 pF for the buffer of the resistive-mode landing.
+That figure comes from the design review of the buffer's input load. This bench, run in a checkout
+of the tree before the repair (``signoff sim signoff/romsi_buffer.toml buffer_input --corner tt``,
+with and without ``--schematic``, the bench added to that checkout's configuration), reads 2.397 pF
+on that buffer's schematic and 2.557 pF on its drawn and extracted layout.
 
 The repair
 ----------

@@ -308,13 +308,12 @@ Drawn blocks on their extractions
 
 Once every leaf block was drawn, the shortest bench of each was run once on its extraction at the
 three crossings, and the buffer's benches also at fast_cold (ff, 1.9 V, 0 C, low res and cap).
-``benches/extra_corners.toml`` holds fast_cold and supply_split, ``benches/crossings_buffer.toml``
-adds both files of corners to ``signoff/romsi_buffer.toml``, ``benches/crossings_buffer_blocks.toml``
-to ``benches/blocks.toml``, and ``benches/crossings_split.toml`` adds the extra corners to
-``signoff/romsi.toml``. Every figure below meets its row.
+``benches/extra_corners.toml`` holds fast_cold and supply_split. ``benches/crossings.toml`` and
+``benches/crossings_blocks.toml`` include it beside the crossing corners, and
+``benches/crossings_buffer.toml`` adds both files of corners to ``signoff/romsi_buffer.toml``. Every figure below meets its row.
 
 Buffer, from ``signoff sim benches/crossings_buffer.toml buffer_loop`` on the drawn buffer and
-``signoff sim benches/crossings_buffer_blocks.toml buffer_noise buffer_settle`` on its schematic,
+``signoff sim benches/crossings_blocks.toml buffer_noise buffer_settle`` on its schematic,
 each with ``--corner slow_lowcap,fast_highcap,fast_lowsupply,fast_cold,supply_split``. The tail
 voltage and the drain-source voltage of xinput_minus are the operating point at the input named.
 
@@ -406,7 +405,7 @@ en, whose high level is dvdd. At supply_split (ff, 70 C, low res and cap, avdd 1
 the avdd current of the power bench fell from 12.82 uA at fast to 11.86 uA, and the buffer's unity
 gain at 0.45 V from 368 to 330 kHz. The clamps now take a copy of en made on avdd
 (``doc/failures/enable-clamps-supply-split.rst``). With it, on every block drawn and extracted
-(``signoff sim benches/crossings_split.toml power powerdown --corner supply_split,fast``):
+(``signoff sim benches/crossings.toml power powerdown --corner supply_split,fast``):
 
 .. list-table::
    :header-rows: 1

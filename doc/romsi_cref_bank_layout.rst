@@ -69,11 +69,13 @@ Sizing the unit
 ---------------
 
 The kit's model leaves out what Magic extracts between the plates of a drawn unit: the met4 top
-plate over the met3 bottom plate, the fringe at the capacitor edge and the stubs. For this
-drawing that is 1.05 fF, or 4.4% of the unit. The side is therefore set by the extraction and the bench. At tt, 3.30 um gave 24.84 fF a
-unit and 3.31 um gives 24.99 fF, against 23.94 fF for the schematic alone. The side must lie on the
-5 nm grid, or the units snap to two sizes that differ by 0.3%, and the script refuses a side off
-the grid.
+plate over the met3 bottom plate, the fringe at the capacitor edge and the stubs. For this drawing
+that is 1.05 fF, or 4.4% of the unit. The side is therefore set by the extraction and the bench. At
+tt, 3.30 um gave 24.84 fF a unit and 3.31 um gives 24.99 fF, against 23.94 fF for the schematic
+alone (``signoff sim signoff/romsi_cref_bank.toml cref_bank --corner tt``, with and without
+``--schematic``; the 3.30 um run was made with the drawing as it was then, and its folder was not
+kept). The side must lie on the 5 nm grid, or the units snap to two sizes that differ by 0.3%, and
+the script refuses a side off the grid.
 
 The bench holds phase 1, drives vexc with 1 V ac and reads the current into n, which a source
 holds at 0.9 V. Every bottom plate then moves, including those of unselected bits, which stay at

@@ -238,3 +238,115 @@ alone at tt (``signoff sim signoff/romsi.toml model --corner tt -j 1``, with the
 they stood before their avdd copy was added), the bench and its decks took 586 CPU seconds of user
 time against the 900 s budget. The slow corner was not timed alone. The five planted faults took
 under 40 s in all.
+
+Drawn against schematic at tt
+-----------------------------
+
+Each bench that holds a drawn block was run at tt on one thread twice, once on the extractions and
+once on the schematics alone, side by side on the same tree
+(``signoff sim CONFIG BENCH --corner tt -j 1``, and the same with ``--schematic``; the offset bench
+with ``--samples 2``). The figures are the user time of each command, so the drawn runs also count
+signoff's LVS and extraction of the blocks that they hold, a few seconds each. On the schematics
+the banks and Cres read 4.2% under their units, because their sides are sized for the extracted
+capacitance, so the schematic runs of the transfer, offset and bank benches miss rows that the
+drawn runs meet. Their times are still the cost of the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench
+     - Drawn, CPU s
+     - Schematic, CPU s
+     - Ratio
+   * - romsi, transfer
+     - 183.3
+     - 84.1
+     - 2.18
+   * - romsi, parasitics
+     - 194.0
+     - 79.9
+     - 2.43
+   * - romsi, code_change
+     - 105.9
+     - 42.9
+     - 2.47
+   * - romsi, resistive
+     - 185.8
+     - 78.5
+     - 2.37
+   * - romsi, wake
+     - 196.1
+     - 88.3
+     - 2.22
+   * - romsi, mode_change
+     - 108.1
+     - 36.9
+     - 2.93
+   * - romsi, power
+     - 73.0
+     - 30.4
+     - 2.40
+   * - romsi, powerdown
+     - 37.0
+     - 14.8
+     - 2.50
+   * - romsi, offset
+     - 79.7
+     - 34.3
+     - 2.32
+   * - romsi, model
+     - 541.5
+     - 276.5
+     - 1.96
+   * - romsi, noise
+     - 20.9
+     - 12.2
+     - 1.71
+   * - romsi, ota_loop
+     - 27.1
+     - 21.5
+     - 1.26
+   * - romsi, buffer_loop
+     - 9.4
+     - 1.8
+     - 5.26
+   * - romsi, startup
+     - 4.3
+     - 3.1
+     - 1.39
+   * - romsi_core, transfer
+     - 126.2
+     - 84.9
+     - 1.49
+   * - romsi_clkgen, clkgen
+     - 152.0
+     - 131.6
+     - 1.16
+   * - romsi_buffer, buffer_loop
+     - 9.7
+     - 2.3
+     - 4.14
+   * - romsi_buffer, buffer_input
+     - 9.4
+     - 1.5
+     - 6.22
+   * - romsi_bias, startup
+     - 4.4
+     - 4.0
+     - 1.11
+   * - romsi_cref_bank, cref_bank
+     - 3.5
+     - 2.0
+     - 1.74
+   * - romsi_cf_bank, romsi_cf_bank
+     - 7.0
+     - 5.3
+     - 1.32
+   * - romsi_cres, romsi_cres
+     - 2.3
+     - 1.7
+     - 1.35
+
+The converting benches take 2.0 to 2.9 times their schematic time with every block extracted. The
+model bench runs its decks four at a time, and its figure is the sum of their CPU time. The offset
+figure holds two samples.

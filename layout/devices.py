@@ -1,6 +1,7 @@
 # ROMSI layout device helpers
 
 import os
+import tomllib
 
 import gdstk
 
@@ -206,6 +207,11 @@ def row(x, upper, devices, nfet, lvt=(), tight=(), order=None, supply=None):
     return ring_bottom - 1.5 - (len(below) - 1) * TRACK_PITCH - 0.5
 
 
+def span(islands):
+    """Length of islands placed as row() places them with no tight pair, gaps included."""
+    return sum(len(gates) * (STRIP + length) + STRIP + 2.5 for _, length, gates, _ in islands)
+
+
 def connect(pins, levels, levels_below, supply):
     """Run a met1 stub from each pin to its net's met2 track, and draw the tracks."""
     spans = {}
@@ -281,6 +287,12 @@ def strap(x_from, x_to, y, width=2.0):
 
 
 # MIM arrays
+
+def mim_units():
+    """The MIM unit table of the banks and Cres, which tools/make_banks.py also reads."""
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools", "mim_units.toml"), "rb") as handle:
+        return tomllib.load(handle)
+
 
 METALS = [MET1, MET2, MET3, MET4]
 VIAS = [(VIA1, 0.15), (VIA2, 0.2), (VIA3, 0.2)]

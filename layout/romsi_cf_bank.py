@@ -1,21 +1,12 @@
 #!/usr/bin/python3
 # ROMSI Cf bank layout
 
-import os
-import tomllib
+from devices import COLUMN_PITCH, MET3, begin, bus, centroid, label, mim_array, mim_units, row, span, strap, write
 
-from devices import COLUMN_PITCH, MET3, STRIP, begin, bus, centroid, label, mim_array, row, strap, write
-
-with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools", "mim_units.toml"), "rb") as handle:
-    UNITS = tomllib.load(handle)["cf"]
+UNITS = mim_units()["cf"]
 BITS = range(len(UNITS["counts"]))
 ROWS = 4
 SLICE_NETS = ["cf{}", "cf{}_b", "rs{}", "rs{}_b", "am{}", "am{}_b"]
-
-
-def span(islands):
-    """Length of islands placed as row() places them, gaps included."""
-    return sum(len(gates) * (STRIP + length) + STRIP + 2.5 for _, length, gates, _ in islands)
 
 
 def logic(bit):

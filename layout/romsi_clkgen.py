@@ -1,17 +1,12 @@
 #!/usr/bin/python3
 # ROMSI clock generator layout
 
-from devices import COLUMN_PITCH, STRIP, begin, bus, row, tracks, write
+from devices import COLUMN_PITCH, begin, bus, row, span, tracks, write
 
 
 def mirror(islands):
     """Return islands in reverse order, each with its gates and strips reversed."""
     return [(width, length, gates[::-1], strips[::-1]) for width, length, gates, strips in reversed(islands)]
-
-
-def width(islands):
-    """Length of islands placed as row() places them, gaps included."""
-    return sum(len(gates) * (STRIP + length) + STRIP + 2.5 for _, length, gates, _ in islands)
 
 
 def place(upper, first, middle, second, nfet, pairs):
@@ -26,7 +21,7 @@ def place(upper, first, middle, second, nfet, pairs):
     for one, other in pairs:
         order += [net for net in (one, other) if net in nets]
     order += [net for net in nets if net not in order]
-    x = -(width(first) + (width(middle) - 2.5) / 2 if middle else width(first) - 1.25)
+    x = -(span(first) + (span(middle) - 2.5) / 2 if middle else span(first) - 1.25)
     return row(x, upper, islands, nfet, order=order, supply=supply)
 
 
@@ -113,7 +108,7 @@ def main():
     # The delay nodes are driven by the L=10 inverters, so their columns sit over the delay lines
     # instead of in the channels, which would add about 20 fF to each node. delay1_b and delay2_b
     # rise between each delay line and its dummy.
-    middle = {"delay1_a": -0.75, "phase1_b": -2.25, "delay1_b": -width(delay_n[-1:])}
+    middle = {"delay1_a": -0.75, "phase1_b": -2.25, "delay1_b": -span(delay_n[-1:])}
     for one, other in central:
         bus(one, middle[one])
         bus(other, -middle[one])

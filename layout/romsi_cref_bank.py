@@ -1,15 +1,10 @@
 #!/usr/bin/python3
 # ROMSI Cref bank layout
 
-import os
-import tomllib
-
 from devices import (GRID, MET1, MET2, MET3, MET4, NWELL, STRIP, TRACK_PITCH, VIA2, VIA3, begin, box, label,
-                     mim_dummy, mim_unit, row, snap, square, tracks, via_stack, write)
+                     mim_dummy, mim_unit, mim_units, row, snap, span, square, tracks, via_stack, write)
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-with open(os.path.join(HERE, "..", "tools", "mim_units.toml"), "rb") as handle:
-    UNITS = tomllib.load(handle)["cref"]
+UNITS = mim_units()["cref"]
 SIDE = UNITS["side"]
 BITS = len(UNITS["counts"])
 
@@ -76,11 +71,6 @@ def nearest_first(rows, top):
     return nearest
 
 
-def width(islands):
-    """Length of islands placed as row() places them, gaps included."""
-    return sum(len(gates) * (STRIP + length) + STRIP + 2.5 for _, length, gates, _ in islands)
-
-
 def gate_pins(x, islands):
     """Centres of the gates of islands placed by row() from x."""
     centres = []
@@ -93,7 +83,7 @@ def gate_pins(x, islands):
 def centred_row(centre, upper, islands, nfet, clear=(), **options):
     """A row() whose tap ring is centred on x = centre, moved as little as it takes to keep every
     gate pin 0.7 um from the met1 lines at x in clear."""
-    x = centre - (width(islands) - 2.5) / 2
+    x = centre - (span(islands) - 2.5) / 2
     for shift in [0.1 * step * sign for step in range(40) for sign in (1, -1)]:
         if all(abs(pin - line) >= 0.7 for pin in gate_pins(x + shift, islands) for line in clear):
             return row(snap(x + shift), upper, islands, nfet, **options)

@@ -1,20 +1,11 @@
 #!/usr/bin/python3
 # ROMSI Cres layout
 
-import os
-import tomllib
-
 import devices
-from devices import COLUMN_PITCH, MET3, STRIP, begin, box, bus, centroid, label, mim_array, row, strap, write
+from devices import COLUMN_PITCH, MET3, begin, box, bus, centroid, label, mim_array, mim_units, row, span, strap, write
 
-with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools", "mim_units.toml"), "rb") as handle:
-    UNITS = tomllib.load(handle)
+UNITS = mim_units()
 ROWS = 4
-
-
-def span(islands):
-    """Length of islands placed as row() places them, gaps included."""
-    return sum(len(gates) * (STRIP + length) + STRIP + 2.5 for _, length, gates, _ in islands)
 
 
 def main():

@@ -11,6 +11,8 @@ with open(os.path.join(HERE, "mim_units.toml"), "rb") as handle:
     UNITS = tomllib.load(handle)
 CREF_SIDE = UNITS["cref"]["side"]
 CF_SIDE = UNITS["cf"]["side"]
+CREF_NOTE = "25 fF as extracted inside the drawn array's dummy ring, the kit's model alone gives less"
+CF_NOTE = "250 fF as extracted inside the drawn array's dummy ring, the kit's model alone gives less"
 
 
 def mos(name, kind, drain, gate, source, bulk, width, length=0.15, note=""):
@@ -57,9 +59,12 @@ def gate_pair(name, one, other, on, on_b, width, note=""):
             mos(f"{name}p", "pfet_01v8", one, on_b, other, "avdd", width)]
 
 
-def units(prefix, count, top, bottom, side):
-    return [f"XC{prefix}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"
-            for index in range(count)]
+def units(prefix, count, top, bottom, side, note=""):
+    lines = [f"XC{prefix}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"
+             for index in range(count)]
+    if note and lines:
+        lines[0] += f" $ {note}"
+    return lines
 
 
 def bank_bit(bit, top, select, bottom, unit_lines, drive_lines):
@@ -92,7 +97,7 @@ def cref_bank():
         drive.append(mos(f"gnd{bit}", "nfet_01v8", bottom, f"lo{bit}", "avss", "avss", 0.42,
                          note="to avss in phase 2 when selected"))
         lines += bank_bit(bit, top, select, bottom,
-                          units(f"r{bit}", UNITS["cref"]["counts"][bit], top, bottom, CREF_SIDE), drive)
+                          units(f"r{bit}", UNITS["cref"]["counts"][bit], top, bottom, CREF_SIDE, CREF_NOTE), drive)
     lines.append(".ends romsi_cref_bank")
     return lines
 
@@ -106,7 +111,7 @@ def cf_bank():
              "* fixed unit"]
     lines += gate_pair("fixref", "botf", "vref", "clk1", "clk1_b", 1.0, "reset against vref in phase 1")
     lines += gate_pair("fixout", "botf", "out", "clk2", "clk2_b", 2.0, "in the loop in phase 2, R x Cf under 0.1 us at slow")
-    lines += units("f", UNITS["cf"]["fixed"], "n", "botf", CF_SIDE)
+    lines += units("f", UNITS["cf"]["fixed"], "n", "botf", CF_SIDE, CF_NOTE)
     for bit in reversed(range(5)):
         top, bottom, select = f"top{bit}", f"bot{bit}", f"cf{bit}"
         drive = []
@@ -119,7 +124,7 @@ def cf_bank():
         drive += gate_pair(f"out{bit}", bottom, "out", f"am{bit}", f"am{bit}_b", 2.0,
                            "to out in phase 2 when selected, inside the loop")
         lines += bank_bit(bit, top, select, bottom,
-                          units(f"f{bit}", UNITS["cf"]["counts"][bit], top, bottom, CF_SIDE), drive)
+                          units(f"f{bit}", UNITS["cf"]["counts"][bit], top, bottom, CF_SIDE, CF_NOTE), drive)
     lines.append(".ends romsi_cf_bank")
     return lines
 
@@ -136,17 +141,16 @@ def cres():
              mos("mode_p", "pfet_01v8", "mode_b", "mode", "dvdd", "dvdd", 0.84, 0.25,
                  f"twice the nfet for equal edges, {LEAK_NOTE}"),
              "",
-             "* top-plate select on mode",
-             mos("select_n", "nfet_01v8_lvt", "top", "mode", "n", "avss", 1.0,
-                 note="as the bank selects, static, so it injects nothing in operation and adds about "
-                      "2 fF to N when open"),
-             mos("select_p", "pfet_01v8", "top", "mode_b", "n", "avdd", 1.0, note="as the bank selects"),
-             mos("hold", "nfet_01v8_lvt", "top", "mode_b", "vref", "avss", 0.42,
-                 note="smallest lvt, only holds the idle top plate on vref"),
-             "",
-             "* gate the vres switch from clk1",
-             "* sample is clk1 and mode, taken through a NAND from clk1 as in the banks, so the switch opens two",
-             "* gate delays after clk1 falls and after Sfb has fixed the charge on N."]
+             "* top-plate select on mode"]
+    lines += gate_pair("select_", "top", "n", "mode", "mode_b", 1.0,
+                       "as the bank selects, static, so it injects nothing in operation and adds about "
+                       "2 fF to N when open")
+    lines += [mos("hold", "nfet_01v8_lvt", "top", "mode_b", "vref", "avss", 0.42,
+                  note="smallest lvt, only holds the idle top plate on vref"),
+              "",
+              "* gate the vres switch from clk1",
+              "* sample is clk1 and mode, taken through a NAND from clk1 as in the banks, so the switch opens two",
+              "* gate delays after clk1 falls and after Sfb has fixed the charge on N."]
     lines += nand("sample_b_", "sample_b", "clk1", "mode", "sample_mid")
     lines += inverter("sample_", "sample", "sample_b")
     lines += ["",
@@ -155,19 +159,16 @@ def cres():
     lines += nand("restore_", "restore", "clk2_b", "mode", "restore_mid")
     lines += inverter("restore_b_", "restore_b", "restore")
     lines += ["",
-              "* bottom-plate switches",
-              mos("vres_n", "nfet_01v8_lvt", "bottom", "sample", "vres", "avss", 3.0,
-                  note="with the pfet under 30 kOhm from 0.5 to 1.3 V at slow, about 18 kOhm at worst "
-                       "near 1.0 V"),
-              mos("vres_p", "pfet_01v8", "bottom", "sample_b", "vres", "avdd", 3.0, note="as the nfet"),
-              mos("vref_n", "nfet_01v8_lvt", "bottom", "restore", "vref", "avss", 2.0,
-                  note="passes 0.9 V with about 10 kOhm at slow, R x Cres near 30 ns"),
-              mos("vref_p", "pfet_01v8", "bottom", "restore_b", "vref", "avdd", 2.0, note="as the nfet"),
-              "",
+              "* bottom-plate switches"]
+    lines += gate_pair("vres_", "bottom", "vres", "sample", "sample_b", 3.0,
+                       "with the pfet under 30 kOhm from 0.5 to 1.3 V at slow, about 18 kOhm at worst near 1.0 V")
+    lines += gate_pair("vref_", "bottom", "vref", "restore", "restore_b", 2.0,
+                       "passes 0.9 V with about 10 kOhm at slow, R x Cres near 30 ns")
+    lines += ["",
               f"* Cres, {UNITS['cres']['count']} units of the Cf bank unit",
               "* Units of exactly the Cf unit keep Cres/Cf fixed over the cap corners, because the MIM",
               "* edge term then moves both alike."]
-    lines += units("res", UNITS["cres"]["count"], "top", "bottom", CF_SIDE)
+    lines += units("res", UNITS["cres"]["count"], "top", "bottom", CF_SIDE, CF_NOTE)
     lines += ["", ".ends romsi_cres"]
     return lines
 

@@ -5,10 +5,11 @@ What was seen
 -------------
 
 After the buffer's noise redesign, the review of the buffer's input load measured 2.25 pF at the
-buffer input from 10 to 100 kHz (an .ac probe of the schematic with its bias at tt), against
-0.75 pF for the buffer of the resistive-mode landing. With that buffer the INL at tt rose from
-0.0080 to 0.0157% of span and the parasitic shift at fast from 0.137 to 0.177%. Those figures are
-the review's and were not run here again.
+buffer input from 10 to 100 kHz (an .ac probe of the schematic with its bias at tt), against 0.75 pF
+for the buffer of the resistive-mode landing. With that buffer the INL at tt rose from 0.0080 to
+0.0157% of span and the parasitic shift at fast from 0.137 to 0.177%. Those figures are the
+review's. The buffer_input bench, run in a checkout of the tree before the repair, reads 2.397 pF on
+that buffer's schematic and 2.557 pF drawn and extracted (``doc/buffer_input.rst``).
 
 Cause
 -----
