@@ -3,8 +3,10 @@
 CORNERS = tt slow fast
 SEQUENCER = build/romsi_sequencer.vvp
 LAYOUTS = $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/romsi_*.py))
+MACRO_LEF = build/lef/romsi_analog.lef
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Configurations are started longest first.
-LONGEST_FIRST = romsi romsi_core romsi_buffer romsi_bias romsi_clkgen
+LONGEST_FIRST = romsi romsi_analog romsi_core romsi_clkgen romsi_buffer romsi_bias
 FOUND = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIGURATIONS = $(filter $(FOUND),$(LONGEST_FIRST:%=signoff/%.toml)) \
   $(filter-out $(LONGEST_FIRST:%=signoff/%.toml),$(FOUND))
@@ -24,7 +26,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SWEEP_SAMPLES = build/signoff/romsi.sim.transfer/spec/transfer/tt/transfer_samples.txt
 
-.PHONY: all venv banks layout layout-plot gmid test check sweep model clkgen ota-gain flow clean buffer-input
+.PHONY: all venv banks layout wire-loads layout-plot gmid test check sweep model clkgen ota-gain flow clean buffer-input
 
 all: venv $(SEQUENCER) banks layout
 
@@ -45,11 +47,27 @@ $(VENV)/plotting: $(VENV)/installed
 banks:
 	$(PYTHON) tools/make_banks.py
 
-# draw every block that has a layout script
-layout: $(LAYOUTS)
+# draw every block that has a layout script, then the macro and its LEF
+layout: $(LAYOUTS) $(MACRO_LEF)
 
 build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/installed
 	$(PYTHON) $<
+
+build/layout/romsi_analog.gds: $(filter-out build/layout/romsi_analog.gds,$(LAYOUTS))
+
+# Magic exits 0 whether or not it wrote the LEF, so the file itself is checked.
+$(MACRO_LEF): build/layout/romsi_analog.gds layout/romsi_analog_lef.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/romsi_analog_lef.tcl > build/layout/romsi_analog_lef.log 2>&1
+	grep -q 'END romsi_analog' $@ || { tail -20 build/layout/romsi_analog_lef.log; exit 1; }
+	@grep '^romsi_analog has' build/layout/romsi_analog_lef.log
+
+# write the wiring load between the blocks for the decks that simulate the leaves' extractions
+# Each net's wiring is the macro extraction's load less its leaf ports' loads.
+wire-loads: all
+	signoff extract signoff/romsi.toml
+	signoff extract signoff/romsi_analog.toml
+	$(PYTHON) tools/wire_loads.py
 
 # render the drawn blocks for the documents
 layout-plot: $(LAYOUTS)

@@ -2,6 +2,7 @@
 
 * fixture
 .include $ROOT/benches/romsi_converting.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 .param csen=2.8p cp1=10p cp2=50p
 
 * move the codes through 2 kOhm with 20 ns edges

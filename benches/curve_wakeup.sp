@@ -2,6 +2,7 @@
 
 * fixture
 .include $ROOT/benches/romsi_converting.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 .param csen=0.7p cp1=10p cp2=50p
 
 * hold-off code 2, reset released at once, enable in phase 2 before edge 3

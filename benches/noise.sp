@@ -2,6 +2,7 @@
 
 * fixture, phases held by a static clock
 .include $ROOT/benches/romsi_testbench.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 .param csen=2p cp1=10p cp2=50p
 Vclk clk_board 0 {dvdd}
 Vbias bias_board 0 {dvdd}

@@ -2,6 +2,7 @@
 
 * fixture
 .include $ROOT/benches/romsi_converting.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 .param cp1=10p cp2=50p
 
 * low side, Cref 80 with a 6 pF sensor, which asks for 0 V

@@ -2,6 +2,7 @@
 
 * fixture
 .include $ROOT/benches/romsi_converting.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 
 * eight cases of three cycles from the eighth edge: Csen 0.7 then 3.3 pF, each with
 * (Cp1, Cp2) of (0, 0), (10, 0), (0, 50), (10, 50) pF

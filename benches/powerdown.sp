@@ -2,6 +2,7 @@
 
 * fixture
 .include $ROOT/benches/romsi_converting.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 .param csen=2p cp1=10p cp2=50p
 
 * burst past the first flag at edge 6, en dropped in phase 2 before edge 7

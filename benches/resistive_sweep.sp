@@ -3,6 +3,7 @@
 * fixture
 .include $ROOT/benches/romsi_testbench.spice
 .include $ROOT/benches/romsi_sequencer_io.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 .param csen=2p cp1=10p cp2=50p
 
 * 1 kHz clock, high in phase 1, rising edges at multiples of the period

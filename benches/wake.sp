@@ -2,6 +2,7 @@
 
 * fixture
 .include $ROOT/benches/romsi_converting.spice
+.include $ROOT/benches/romsi_wire_loads.spice
 .param csen=0.7p cp1=10p cp2=50p
 
 * code 0 from edge 1 to 21, code 3 after

@@ -30,12 +30,4 @@ Xcres avdd avss dvdd dvss padbot vres vref mode clk1 clk1_b clk2 clk2_b romsi_cr
 * output buffer
 Xbuffer avdd avss out vout ib_buf bias_en romsi_buffer
 
-* wire loads between blocks
-Cw_padbot padbot avss 40f $ wire load estimate, bank top plates to the pad
-Cw_out out avss 30f $ wire load estimate, core to the Cf bank and buffer
-Cw_clk1 clk1 dvss 20f $ wire load estimate
-Cw_clk2 clk2 dvss 20f $ wire load estimate
-Cw_padbot_cres padbot avss 10f $ wire load estimate, Cres select to the pad
-Cw_vres vres avss 20f $ wire load estimate, pin to the Cres switch
-Cw_mode mode dvss 10f $ wire load estimate, pin to the Cres select and the clock generator
 .ends romsi_analog

@@ -397,6 +397,53 @@ bit weight stays within 0.11% of its binary ratio, the Cref unit is 21.20 fF at 
 fast_lowsupply and 29.23 fF at fast_highcap, the Cf unit 219.9 and 282.1 fF, and Cres 12.000 Cf
 units at every crossing.
 
+Drawn macro on its whole extraction
+-----------------------------------
+
+The transfer bench of the macro's configuration was run once on the whole extracted romsi_analog,
+every block and the wiring between them, at the three crossings, from
+``benches/crossings_macro.toml``, which adds ``benches/crossing_corners.toml`` to
+``signoff/romsi_analog.toml``:
+
+.. code-block:: text
+
+    signoff sim benches/crossings_macro.toml transfer --corner slow_lowcap,fast_highcap,fast_lowsupply -j 3
+
+It took 133 s of wall time and 370 CPU seconds of user time for the three corners. The INL row
+holds at each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_lowcap
+     - fast_highcap
+     - fast_lowsupply
+   * - transfer.inl_pct
+     - 0.25
+     - 0.0058
+     - 0.0103
+     - 0.0068
+   * - Vout over the sweep, V
+     -
+     - 0.493 to 1.155
+     - 0.711 to 1.226
+     - 0.493 to 1.155
+   * - transfer.gain_error_pct
+     - -20 to 20
+     - 13.10
+     - -11.89
+     - 13.09
+   * - transfer.csen_error_ff, nominal equation
+     - 26, at tt only
+     - 507.2
+     - 458.6
+     - 507.1
+
+The recovered Csen error there is the MIM corner's gain error read through the nominal equation,
+as ``function_gain`` shows, and its limit applies at tt, where the same bench gives 11.6 fF.
+
 Supply split
 ------------
 

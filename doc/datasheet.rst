@@ -106,6 +106,167 @@ Connect the sensor between padtop and padbot. The pad capacitances Cp1 (padbot t
 10 pF) and Cp2 (padtop to ground, up to 50 pF) and a sensor shunt conductance Gs of 10 nS are part
 of every run below.
 
+The analog macro
+----------------
+
+The analog blocks come as one hard macro, romsi_analog, with the sequencer beside it as RTL. Its
+views, each built from the repository:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Command
+   * - GDS
+     - ``build/layout/romsi_analog.gds``
+     - ``make layout``
+   * - LEF (Magic's ``lef write``)
+     - ``build/lef/romsi_analog.lef``
+     - ``make layout``
+   * - SPICE netlist
+     - ``cells/romsi_analog.spice``
+     - committed, with the block netlists in ``cells/``
+   * - xschem symbol
+     - ``xschem/romsi_analog.sym``
+     - committed
+   * - real-number model
+     - ``model/romsi.sv``
+     - committed, ``make model`` runs it
+   * - sequencer RTL
+     - ``rtl/romsi_sequencer.sv``
+     - committed
+
+The macro is 605.21 um wide and 800.32 um high, 484,362 um2, with its outline on the boundary
+layer (235/4). It holds 813 devices as netgen matches them, 546 MOS fingers, 425 MIM units and 53
+resistor segments in its extraction, and 27 pins. Its extraction adds 12.82 pF of wiring
+capacitance in all, 1.38 pF more than the seven blocks' own extractions. The figures come from
+``signoff run signoff/romsi_analog.toml`` in the CI run that the README's Results section names.
+
+The 27 pins sit on the edges, met3 pins on the bottom and top edges and met4 pins on the right
+edge, as LEF pins on metal. Positions are from the lower left corner of the outline, in um. Pin
+names are those of the subcircuit, cref7 to cref0 and cf4 to cf0 with no brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position
+     - Use
+     - Function
+   * - avdd
+     - bottom
+     - met3
+     - x = 27.00 to 28.50
+     - power
+     - analog supply
+   * - avss
+     - bottom
+     - met3
+     - x = 18.00 to 19.50
+     - ground
+     - analog ground
+   * - dvdd
+     - top
+     - met3
+     - x = 80.48 to 81.48
+     - power
+     - digital supply of the clock generator and bank drivers
+   * - dvss
+     - top
+     - met3
+     - x = 81.98 to 82.98
+     - ground
+     - digital ground, kept apart from avss in the substrate
+   * - vref
+     - bottom
+     - met3
+     - x = 25.00 to 25.50
+     - signal, inout
+     - 0.9 V reference of the OTA and the Cf reset
+   * - vexc
+     - bottom
+     - met3
+     - x = 23.00 to 23.50
+     - signal, inout
+     - 0.9 V excitation and Cref level, on its own track apart from vref
+   * - clk
+     - top
+     - met3
+     - x = 83.73 to 84.23
+     - signal, input
+     - 15 kHz clock
+   * - bias_en
+     - right
+     - met4
+     - y = 345.24 to 345.74
+     - signal, input
+     - from the sequencer's bias_en
+   * - run
+     - top
+     - met3
+     - x = 85.23 to 85.73
+     - signal, input
+     - from the sequencer's run
+   * - mode
+     - top
+     - met3
+     - x = 86.73 to 87.23
+     - signal, input
+     - from the sequencer's mode_held only, never from a register
+   * - cref7 to cref0
+     - bottom
+     - met3
+     - x = 48.13 (cref7) to 147.29 (cref0), 0.5 um wide
+     - signal, input
+     - Cref code
+   * - cf4 to cf0
+     - bottom
+     - met3
+     - x = 307.29 (cf4) to 203.29 (cf0), 0.5 um wide
+     - signal, input
+     - Cf code
+   * - padtop
+     - right
+     - met4
+     - y = 329.74 to 332.74
+     - signal, inout
+     - excitation side of the sensor, 3 um wide
+   * - padbot
+     - right
+     - met4
+     - y = 324.74 to 325.24
+     - signal, inout
+     - node N, between avss shield tracks inside the macro
+   * - vres
+     - bottom
+     - met3
+     - x = 410.54 to 411.04
+     - signal, inout
+     - resistive sensor
+   * - vout
+     - right
+     - met4
+     - y = 340.24 to 340.74
+     - signal, output
+     - buffer output
+
+Drive the macro's mode pin from the sequencer's mode_held and never from a register of your own:
+mode_held changes only at the edge that wakes the bias and at power-down, before any sample is
+flagged, while a mode raised in phase 1 of a conversion kicks vres and spoils the sample with valid
+still high. The symbol's test schematic ``xschem/romsi_analog_test.sch`` wires it so.
+
+.. image:: romsi_analog_layout.png
+   :width: 60%
+
+The Cref bank, the Cf bank and Cres lie along the bottom with their code pins straight below them,
+the core, the bias and the buffer in the middle row, and the clock generator above the core. Node N
+runs from the banks and Cres to the core and the padbot pin on one met4 track between two avss
+tracks, in a channel that no clock line enters. ``doc/macro_layout.rst`` describes the floorplan
+and its wiring.
+
 Operation
 ---------
 
@@ -243,8 +404,10 @@ are Cref 80, Cf 15, Csen = 2 pF, Gs = 10 nS, Cp1 = 10 pF, Cp2 = 50 pF, 2 pF on v
 from 0.9 V through 1 kOhm, and a 15 kHz clock. Every figure comes from ``signoff run
 signoff/romsi.toml`` in the CI run that the README's Results section names. "Extracted" means the
 extractions of all seven drawn blocks (the core, both banks, Cres, the buffer, the bias and the clock
-generator, capacitance only) placed side by side in the testbench, "schematic" the schematics
-alone, and "model" the real-number model.
+generator, capacitance only) joined in the testbench, with the wiring between them that the macro's
+extraction measures, "macro" the whole extracted romsi_analog (``signoff run
+signoff/romsi_analog.toml``), "schematic" the schematics alone, and "model" the real-number
+model.
 
 .. list-table::
    :header-rows: 1
@@ -530,6 +693,13 @@ of the extracted netlist, which keeps every finger as a device.
      - 21
      - 12
      - 432
+   * - romsi_analog, the whole macro
+     - 605.2 x 800.3
+     - 484362
+     - 813
+     - 546
+     - 27
+     - 12821
 
 .. image:: romsi_blocks_layout.png
    :width: 100%
@@ -545,8 +715,12 @@ What was not run
 
 - Mismatch is run for the offset alone (20 samples at tt). The other rows are nominal at each corner.
 - Noise is an estimate from .noise, as above.
-- Every drawn block is extracted with capacitance only. The macro is not assembled yet, so no wire
-  between blocks is extracted.
+- Every drawn block and the macro are extracted with capacitance only, with no wire resistance.
+- The whole extracted macro is simulated by the transfer bench alone (``signoff/romsi_analog.toml``,
+  every corner, and the three crossings in ``doc/crossings.rst``). Every other bench holds each
+  block's own extraction with the wiring between blocks added as one capacitance to ground a net,
+  measured from the macro's extraction (``benches/romsi_wire_loads.spice``), so the coupling
+  between two inter-block wires is counted to ground and not between them.
 - The sequencer's layout from the flow is checked by the router's DRC count and by static timing
   only. Its GDS was not run through Magic or KLayout DRC or through LVS.
 - Runs at further crossings of supply, temperature and process are recorded in ``doc/crossings.rst``.

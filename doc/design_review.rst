@@ -209,8 +209,9 @@ the part that a finding guards is not drawn yet, the last column says so.
      - Cres is its own leaf, drawn from the Cf unit cell with its own dummy ring and placed against the
        Cf array in the macro. Its row is absolute, 3.000 pF within 0.5% at tt on the extraction.
      - The LVS and ``cres_value`` row of ``signoff/romsi_cres.toml``, and the resistive rows of
-       ``signoff/romsi.toml`` on the drawn Cres and Cf bank, each from its own extraction. The
-       macro's extraction, which holds both arrays side by side, is not built yet.
+       ``signoff/romsi.toml`` on the drawn Cres and Cf bank, each from its own extraction, and the
+       LVS of ``signoff/romsi_analog.toml``, where the macro's extraction holds both arrays side by
+       side and matches 813 devices in the CI run that the README's Results section names.
    * - Raising the buffer pair's gm against its load's at a fixed current means a lower load gm/ID.
        Halving the load gm raises its overdrive by about 125 mV at 0 C, and the 0.1 V that the pair
        has left at an input of 1.26 V at ss, 1.7 V, 0 C becomes -0.03 V, so the top of the slow span is
@@ -238,9 +239,10 @@ the part that a finding guards is not drawn yet, the last column says so.
      - minor
      - The wire loads between blocks move into the models configuration's fixture once the macro is
        drawn, and the driver regions carry the marker that keeps dvss apart.
-     - The LVS of the bank and Cres configurations, whose dvss rings carry 81/53. The wire loads of
-       ``cells/romsi_analog.spice`` guard the macro's assembly, which is not built yet, so that part
-       is not covered.
+     - The LVS of the bank and Cres configurations, whose dvss rings carry 81/53, and the LVS of
+       ``signoff/romsi_analog.toml`` against ``cells/romsi_analog.spice``, which holds no wire load.
+       The wiring between blocks went to ``benches/romsi_wire_loads.spice``, an include of the
+       models configuration's decks alone (see the last row of the next table).
 
 The buffer's input load and the assembled macro
 -----------------------------------------------
@@ -249,8 +251,7 @@ Once the noise redesign and the drawn buffer, bias and clock generator had lande
 the repair of the buffer's input capacitance, the rule of few fingers, the macro's LEF and symbol
 and a CPU budget for every bench. The plan was worked through by hand against the landed netlists,
 RTL, layout scripts and gm/ID tables, nothing was simulated, and each finding changed the plan. No
-requirement was eased. Findings on the macro's assembly guard a part that is not built yet, and
-their rows say so.
+requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -269,16 +270,19 @@ their rows say so.
        driven from mode_held only, as the datasheet, the symbol's test schematic and the pin map say.
      - The pin maps of the README and datasheet list mode and mode_held and say that the macro's
        mode pin is driven from mode_held only, and the ``mode_change`` bench drives it so. The
-       symbol's test schematic guards the macro's assembly, which is not built yet, so that part is
-       not covered.
+       symbol's test schematic ``xschem/romsi_analog_test.sch`` puts the mode pin on mode_held with a
+       note saying why, and ``tests/test_symbol.py``, run by ``make test`` in the CI run that the
+       README's Results section names, netlists it with xschem and fails if the mode pin is on any
+       other net.
    * - ``layout/devices.py`` drew no 81/53 marker, and every nfet row of romsi_clkgen sits in a p-tap
        ring on dvss. In the macro the shared substrate joins dvss to avss and the macro's LVS fails.
      - serious
      - Every ring and tap tied to dvss carries 81/53, drawn by ``ring()`` in ``layout/devices.py``
        with every dvss ring, the clock generator's included.
      - The LVS of ``signoff/romsi_clkgen.toml`` and of the bank and Cres configurations with the
-       markers drawn. The macro's LVS, which shows the two grounds kept apart in one substrate, comes
-       with the macro's assembly and is not built yet.
+       markers drawn, and the LVS of ``signoff/romsi_analog.toml`` in the CI run that the README's
+       Results section names, where the drawn macro matches ``cells/romsi_analog.spice`` (813 devices
+       and 27 ports) with avss and dvss kept apart in one substrate.
    * - The buffer pair made shorter at the same W/L loses Vgs headroom: 43 mV more Vgs at
        L = 0.5 um, so the 100 mV on the tail at an input of 0.45 V at ss, 1.7 V, 0 C becomes about
        57 mV.
@@ -315,8 +319,10 @@ their rows say so.
      - minor
      - One spelling, cref7 to cref0 and cf4 to cf0, in the plan, labels, LEF, symbol and datasheet.
      - The drawn banks label their pins cref7 to cref0 and cf4 to cf0, and the pin maps of the
-       README and datasheet spell them so. The LEF and symbol guard the macro's assembly, which is
-       not built yet, so that part is not covered.
+       README and datasheet spell them so. In the CI run that the README's Results section names,
+       the LEF check of ``signoff/romsi_analog.toml`` finds the 27 pins of Magic's LEF, spelled as
+       the subcircuit's ports, and ``tests/test_symbol.py`` matches the symbol's pin names and the
+       netlisted instance with the subcircuit's ports in order.
    * - Three of the seven wire-load estimates (out, clk1, clk2) sit on nets inside romsi_analog,
        which a fixture cannot reach, and ``benches/romsi_testbench.spice`` also serves the macro's
        configuration, where the extraction holds the wiring, so an estimate there counts twice.
@@ -324,4 +330,15 @@ their rows say so.
      - Once romsi_analog is drawn, the models configuration gives it its layout key; where signoff
        cannot keep the leaf benches on their leaves' extractions, the estimates go into an include
        that only the models configuration's decks use.
-     - Not covered yet. It guards the macro's assembly, which is not built yet.
+     - signoff takes a listed parent's layout in place of its children's, so the models
+       configuration keeps the seven leaves listed and the macro unlisted. One run with romsi_analog
+       listed and keyed (``signoff sim signoff/romsi.toml transfer buffer_loop startup ota_loop
+       --corner tt -j 4``, described in ``doc/macro_layout.rst``) showed that ota_loop, buffer_loop
+       and startup kept their leaves' extractions, while transfer held the macro's extraction alone
+       and so left the INL row on romsi_core unmeasured. The wiring between blocks is therefore the
+       measured difference between the macro's extraction and its leaves', written by
+       ``tools/wire_loads.py`` into ``benches/romsi_wire_loads.spice``, which only the models
+       configuration's converting decks include, with the three inner nets reached by hierarchical
+       names. The whole extracted macro is simulated by ``signoff/romsi_analog.toml``, whose deck
+       adds no wiring. The same command without romsi_analog listed, on the committed tree, shows
+       each bench on its leaves' extractions.

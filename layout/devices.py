@@ -34,9 +34,9 @@ def begin(name):
 
 
 def write(path):
-    """Write the top cell alone as a GDS library."""
+    """Write the top cell and the cells that it places as a GDS library."""
     library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
-    library.add(top)
+    library.add(top, *top.dependencies(True))
     os.makedirs(os.path.dirname(path), exist_ok=True)
     library.write_gds(path)
     print(f"wrote {path}")

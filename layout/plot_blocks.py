@@ -1,4 +1,5 @@
-# ROMSI drawn blocks plot (writes the generated doc/romsi_core_layout.png and doc/romsi_blocks_layout.png)
+# ROMSI drawn blocks plot (writes the generated doc/romsi_core_layout.png, doc/romsi_blocks_layout.png
+# and doc/romsi_analog_layout.png)
 
 import os
 import sys
@@ -29,7 +30,7 @@ def render(blocks, target, width, height):
     # place the drawn blocks side by side, bottoms aligned
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("romsi_blocks")
+    top = layout.create_cell("romsi_view")
     x = 0.0
     for name in blocks:
         source = f"build/layout/{name}.gds"
@@ -45,6 +46,13 @@ def render(blocks, target, width, height):
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
         print(f"placed {name}, {box.width():.1f} x {box.height():.1f} um")
         x += box.width() + SPACING
+
+    # keep only the drawn layers named below, so the outline and pin layers draw nothing
+    shown = {(number, datatype) for _, number, datatype, _ in LAYERS}
+    for index in list(layout.layer_indexes()):
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in shown:
+            layout.delete_layer(index)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -72,6 +80,7 @@ def render(blocks, target, width, height):
 def main():
     render(["romsi_core"], "doc/romsi_core_layout.png", 1100, 1000)
     render(BLOCKS, "doc/romsi_blocks_layout.png", 1600, 420)
+    render(["romsi_analog"], "doc/romsi_analog_layout.png", 760, 1000)
 
 
 if __name__ == "__main__":

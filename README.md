@@ -111,8 +111,8 @@ The drawn blocks are described, with their plots, in `doc/core_layout.rst`, `doc
 `doc/bias_layout.rst`, `doc/clkgen_layout.rst`, `doc/romsi_cref_bank_layout.rst` and
 `doc/romsi_cf_bank_layout.rst`, and the buffer's input capacitance in `doc/buffer_input.rst`.
 
-`signoff/pending`, which CI prints, lists what is not built yet: the assembled macro, with its LEF,
-its LVS and the INL row on the whole extracted macro. Block figures that hold no locked row are
+`signoff/pending`, which CI prints, lists what is not built or not met yet, and is empty: every
+row, cell and fault of the specification is built. Block figures that hold no locked row are
 recorded in `doc/clkgen.rst`, `doc/ota_gain.rst`, `doc/buffer_noise.rst` and
 `doc/buffer_input.rst`, the 1 kHz resistive sweep up to 1.3 MOhm in `doc/resistive_sweep.rst`, runs
 at the crossings of the specification's ranges in `doc/crossings.rst`, and each design failure met
@@ -123,7 +123,8 @@ so far, with its cause and fix, in `doc/failures/`.
 The project needs these tools, which are installed on the project's machines and not fetched by it:
 ngspice 45 with XSPICE and the Icarus `ivlng` co-simulation library, Icarus Verilog 13, the SKY130A
 PDK under `$PDK_ROOT`, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (for the
-sequencer's flow on sky130hd), and `signoff`, the project's sign-off command. `signoff run` simulates
+sequencer's flow on sky130hd), Magic (which writes the macro's LEF), xschem 3.4.7 (which netlists
+the symbol's test schematic), and `signoff`, the project's sign-off command. `signoff run` simulates
 every bench at every corner and holds each figure to the specification. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
@@ -146,10 +147,29 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make check
 
-Draw the core, buffer, bias, clock generator, both banks and Cres into build/layout/NAME.gds (CI
-does this before every run):
+Draw the core, buffer, bias, clock generator, both banks and Cres into build/layout/NAME.gds, then
+the analog macro romsi_analog, which places and joins them, and its LEF (CI does this before every
+run):
 
     make layout
+
+## Macro views
+
+The analog blocks come as one hard macro, romsi_analog, 605.21 by 800.32 um with 27 pins on its
+edges. The datasheet gives its pin map.
+
+| view | built by | lands in |
+|---|---|---|
+| GDS | `make layout` (`layout/romsi_analog.py`) | `build/layout/romsi_analog.gds` |
+| LEF | `make layout` (Magic's `lef write`, `layout/romsi_analog_lef.tcl`) | `build/lef/romsi_analog.lef` |
+| SPICE netlist | committed; `make banks` writes the bank and Cres netlists that it places | `cells/romsi_analog.spice` and `cells/` |
+| xschem symbol | committed; `make test` netlists its test schematic | `xschem/romsi_analog.sym` |
+| real-number model | committed; `make model` runs it | `model/romsi.sv` |
+| sequencer RTL | committed; `make flow` routes it | `rtl/romsi_sequencer.sv` |
+
+The GDS and LEF are built and not committed. `make wire-loads` extracts the macro and its blocks
+and writes the wiring between blocks, which the benches of the leaf blocks add, into
+`benches/romsi_wire_loads.spice`.
 
 Print Vout and the recovered Csen of the real-number model for your own codes and sensor:
 
@@ -160,8 +180,10 @@ or, in resistive mode, for your own vres values:
     make model MODE=1 VRES="0.5 1.3" CREF=0 CF=15
 
 The model prints nine Csen points in 0.08 s. The transistor sweep of eight points at tt
-(`signoff sim signoff/romsi.toml transfer --corner tt -j 1`) took 205 CPU seconds here with every
-block drawn and extracted. A sample outside the linear span is printed as clipped, with no
+(`signoff sim signoff/romsi.toml transfer --corner tt -j 1`) took 101 CPU seconds here with every
+block drawn and extracted and the wiring between them added, and the same sweep on the whole
+extracted macro (`signoff sim signoff/romsi_analog.toml transfer --corner tt -j 1`) 142 CPU
+seconds. A sample outside the linear span is printed as clipped, with no
 recovered value.
 
 Route the sequencer in the stock flow and print its DRC count and its setup and hold slack:
@@ -211,8 +233,9 @@ the sample with valid still high.
 | model/ | romsi.sv, the real-number model, with its parameter extraction and the model bench |
 | flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | ngspice decks, the testbench fixture, the sequencer co-simulation harness, the Icarus benches of the sequencer and `measure.py` |
-| layout/ | `devices.py`, the device and wiring helpers, one gdstk script a drawn block (`romsi_core.py`, `romsi_buffer.py`, `romsi_bias.py`, `romsi_clkgen.py`, `romsi_cref_bank.py`, `romsi_cf_bank.py`, `romsi_cres.py`), and `plot_blocks.py`, which renders them |
-| tools/ | the gm/ID table builder, the bank netlist writer, the MIM unit table that it and the bank scripts read, and the datasheet plot script |
-| signoff/ | the eight configurations, the locked limits copies and the pending list |
-| tests/ | unit tests of the measurement script, and the planted faults in `faults/` |
+| layout/ | `devices.py`, the device and wiring helpers, one gdstk script a drawn block (`romsi_core.py`, `romsi_buffer.py`, `romsi_bias.py`, `romsi_clkgen.py`, `romsi_cref_bank.py`, `romsi_cf_bank.py`, `romsi_cres.py`), `romsi_analog.py`, which places and joins them into the macro, the Magic script that writes the macro's LEF, and `plot_blocks.py`, which renders them |
+| xschem/ | the macro's symbol and the schematic that its test netlists |
+| tools/ | the gm/ID table builder, the bank netlist writer, the MIM unit table that it and the bank scripts read, the wire-load writer and the datasheet plot script |
+| signoff/ | the nine configurations, the locked limits copies and the pending list |
+| tests/ | unit tests of the measurement scripts, the wire-load writer and the macro symbol, their inputs in `cases/`, and the planted faults in `faults/` |
 | doc/ | datasheet and its plots, design review, crossing runs, block figures, the layout plot and design failure notes |
