@@ -343,7 +343,7 @@ so that the whole range keeps Vout between 0.6 and 1.2 V, that is Cf at least
 which leaves margin for the spread of the MIM capacitors over the corners. Because the bank units
 move with process, the slope of Vout against Csen spreads by about -12% to +13% over the corners,
 so calibrate the gain once against a known capacitance where the absolute value matters. At tt the
-nominal equation recovers Csen within 11.5 fF over the 0.7 to 3.3 pF sweep.
+nominal equation recovers Csen within 11.6 fF over the 0.7 to 3.3 pF sweep.
 
 .. image:: transfer.png
    :width: 100%
@@ -432,11 +432,17 @@ model.
      - V
      - extracted, ``transfer``
    * - Nonlinearity (INL)
-     - 0.0053
-     - 0.0064
-     - 0.0077
+     - 0.0057
+     - 0.0061
+     - 0.0076
      - % of span
      - best-fit line over eight Csen values from 0.7 to 3.3 pF, extracted, ``transfer``
+   * - Nonlinearity (INL), whole macro
+     - 0.0061
+     - 0.0069
+     - 0.0079
+     - % of span
+     - as above, macro, ``transfer`` of ``signoff/romsi_analog.toml``
    * - Gain error
      - -11.9
      - -0.5
@@ -445,14 +451,14 @@ model.
      - slope against 0.9 V / Cf, extracted, ``transfer``
    * - Csen recovery error
      -
-     - 11.5
+     - 11.6
      -
      - fF
      - nominal equation at tt only, extracted, ``transfer``
    * - Parasitic shift
-     - 0.111
-     - 0.111
-     - 0.138
+     - 0.115
+     - 0.115
+     - 0.144
      - % of span
      - Cp1 from 0 to 10 pF and Cp2 from 0 to 50 pF, Csen 0.7 and 3.3 pF, extracted, ``parasitics``
    * - Offset, Vout - Vref at Csen = Cref
@@ -477,7 +483,7 @@ model.
    * - First flagged sample error
      - 0
      - 0.0017
-     - 0.0017
+     - 0.0033
      - % of span
      - against the settled value, Csen 0.7 pF, hold-off codes 0 and 3, extracted, ``wake``
    * - First flagged edge at hold-off code 3
@@ -488,15 +494,15 @@ model.
      - extracted, ``wake``
    * - Error after a code change
      - 0.0006
-     - 0.0013
-     - 0.0014
+     - 0.0006
+     - 0.0015
      - % of span
      - first sample after a change while clk is high, 2 us before it falls, extracted,
        ``code_change``
    * - Resistive nonlinearity (INL)
-     - 0.0065
-     - 0.0083
-     - 0.0114
+     - 0.0048
+     - 0.0068
+     - 0.0101
      - % of span
      - mode high, eight Rsen values from 50 to 130 kOhm at Iref = 10 uA, Cref 0, Cf 15, extracted,
        ``resistive``
@@ -508,20 +514,20 @@ model.
      - slope against Cres x Iref / Cf, extracted, ``resistive``
    * - Rsen recovery error
      -
-     - 0.41
+     - 0.42
      -
      - % of 80 kOhm
      - nominal equation at tt only, extracted, ``resistive``
    * - First sample after a mode change
      - 0
-     - 0.005
-     - 0.005
+     - 0.0017
+     - 0.0017
      - % of span
      - resistive wake-up at 130 kOhm after a capacitive burst, hold-off code 0, extracted,
        ``mode_change``
    * - Active power
      -
-     - 18.76
+     - 18.79
      -
      - uW
      - every supply and reference, tt only, extracted, ``power``
@@ -534,7 +540,7 @@ model.
    * - Power-down current on dvdd
      - 1.60
      - 1.80
-     - 2.96
+     - 2.98
      - nA
      - clock running, the macro alone with the sequencer on its own supply, extracted, ``powerdown``
    * - OTA phase margin
@@ -557,22 +563,22 @@ model.
      - to 90% of the final current, extracted, ``startup``
    * - Model against transistors
      -
-     - 0.196
-     - 0.301
+     - 0.215
+     - 0.300
      - mV
      - largest difference over the eight-point Csen sweep, tt and slow only, model and extracted,
        ``model``
    * - Model against transistors, resistive
      -
-     - 0.140
-     - 0.269
+     - 0.155
+     - 0.289
      - mV
      - largest difference over the eight-point Rsen sweep, tt and slow only, model and extracted,
        ``model``
    * - Model against transistors, overload
      -
-     - 0.562
-     - 1.071
+     - 0.640
+     - 1.231
      - mV
      - Cref 80 with a 6 pF sensor and Cref 255 with 0.7 pF, tt and slow only, model and extracted,
        ``model``
@@ -607,9 +613,9 @@ Icarus. It contains the sequencer RTL unchanged and takes the digital pins, the 
 reference voltages as real values, and the sensor as real values (Csen, Gs, Cp1, Cp2, and vres in
 resistive mode). The model bench takes its parameters, Cres among them, from block runs at the
 same corner and compares the model with the transistors over the Csen sweep, where they differ by
-at most 0.196 mV at tt and 0.301 mV at slow, over the Rsen sweep of the resistive mode, where they
-differ by at most 0.140 mV at tt and 0.269 mV at slow, and at a deep overload of each sign, where
-they differ by at most 0.56 mV at tt and 1.07 mV at slow.
+at most 0.215 mV at tt and 0.300 mV at slow, over the Rsen sweep of the resistive mode, where they
+differ by at most 0.155 mV at tt and 0.289 mV at slow, and at a deep overload of each sign, where
+they differ by at most 0.64 mV at tt and 1.23 mV at slow.
 ``model/README.md`` gives its equations and parameters. Print Vout and the recovered Csen for your
 own codes with the parameters extracted at tt (``model/romsi_tt.params``) with
 

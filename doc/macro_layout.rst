@@ -59,8 +59,8 @@ What the wiring keeps apart
 - Node N (the n track, ending at the padbot pin) runs in the middle channel between two avss
   tracks that reach as far as it does, with padtop beyond the upper one. No clock track enters the
   middle channel, and no clock column crosses it. The macro's extraction puts the same coupling
-  between N and each clock net as the seven blocks' own extractions do (at most 0.19 fF, to
-  ground), so the wiring between the blocks adds none.
+  between N and each clock net as the seven blocks' own extractions do (at most 0.19 fF, to the
+  ground phase of the clock generator), so the wiring between the blocks adds none.
 - vref and vexc run on separate tracks in both channels and leave on separate bottom-edge pins.
 - padtop is 3 um wide from the core to its pin, for the excitation current into 52 pF.
 - avdd, avss, dvdd and dvss are separate straps with separate pins. The dvss rings carry the 81/53
@@ -73,8 +73,8 @@ The pin map, with each pin's edge, layer and position, is in the datasheet.
 Checks and extraction
 ---------------------
 
-These figures come from ``signoff run signoff/romsi_analog.toml`` on this tree (in the CI run that
-the README's Results section names as well), which ended SIGNOFF PASS. Magic's full rules and the
+These figures come from ``signoff run signoff/romsi_analog.toml`` in the CI run that the README's
+Results section names, which ended SIGNOFF PASS. Magic's full rules and the
 kit's KLayout deck report no error, the LVS match covers 813 devices and 27 ports, and the LEF
 check finds 27 pins, no metal outside a pin or obstruction, and a size of 605.21 by 800.32 um. The
 extraction holds 546 MOS fingers, 425 MIM units and 53 resistor segments, and 12.82 pF of wiring
@@ -145,9 +145,10 @@ specification allows on padbot.
 Whole extraction against leaves and wiring
 ------------------------------------------
 
-signoff takes a listed parent's layout in place of its children's. A run of the models
-configuration with romsi_analog added to its cells and keyed to its layout, in a copy of this tree
-(``signoff sim signoff/romsi.toml transfer buffer_loop startup ota_loop --corner tt -j 4``), gave:
+signoff takes a listed parent's layout in place of its children's. A run of the models configuration
+with romsi_analog added to its cells and keyed to its layout, and the wiring include taken out of
+its transfer deck, in a copy of the circuits, benches and layout of commit 0e5edc8 (``signoff sim
+signoff/romsi.toml transfer buffer_loop startup ota_loop --corner tt -j 4``), gave:
 
 .. list-table::
    :header-rows: 1

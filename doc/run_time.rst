@@ -73,10 +73,12 @@ work folder that no longer exists, and the tree they ran has since changed.
 The CI run
 ----------
 
-The ``.ci/run`` of commit 640b7d5 on a clean clone with an empty HOME finished in 899 s of wall
-time, with 5683 CPU seconds of user time (95 CPU minutes) and 61 s of system time, as
-``/usr/bin/time`` reported for the whole script. Before the drawn buffer was repaired and the step cap and KLU were set, the same script took
-2915 s and 302 CPU minutes, as measured in the review of the buffer's input load.
+The ``.ci/run`` of commit 0e5edc8 on a clean clone with an empty HOME finished in 842 s of wall
+time, with 5367 CPU seconds of user time (89 CPU minutes) and 80 s of system time, as
+``/usr/bin/time`` reported for the whole script. It ran nine configurations, the macro's among them.
+The ``.ci/run`` of commit 640b7d5, with eight configurations and no macro, had taken 899 s and 95
+CPU minutes, and before the drawn buffer was repaired and the step cap and KLU were set, the same
+script took 2915 s and 302 CPU minutes.
 
 Each configuration's time, as ``make check`` printed it (four configurations at a time, the
 longest first):
@@ -87,27 +89,30 @@ longest first):
    * - Configuration
      - Time
    * - ``signoff/romsi.toml``
-     - 768 s
+     - 706 s
+   * - ``signoff/romsi_analog.toml``
+     - 377 s
    * - ``signoff/romsi_core.toml``
-     - 205 s
+     - 267 s
    * - ``signoff/romsi_clkgen.toml``
-     - 224 s
+     - 249 s
    * - ``signoff/romsi_buffer.toml``
-     - 30 s
+     - 50 s
+   * - ``signoff/romsi_bias.toml``
+     - 11 s
    * - ``signoff/romsi_cf_bank.toml``
      - 24 s
-   * - ``signoff/romsi_cres.toml``
-     - 14 s
    * - ``signoff/romsi_cref_bank.toml``
-     - 11 s
-   * - ``signoff/romsi_bias.toml``
-     - 5 s
+     - 10 s
+   * - ``signoff/romsi_cres.toml``
+     - 16 s
 
 Each bench's time a corner in the same run is the time from the writing of its deck to the last
-write of its ngspice log, read from the file times of its run folder. The machine ran up to four
-configurations at once, each with its runs side by side, so a run's wall time also holds the time
-it waited for a core. A single-thread ngspice run cannot take more CPU time than wall time, so each
-figure bounds that run's CPU time from above.
+write in its run folder, read from the file times. The machine ran up to four configurations at
+once, each with its runs side by side, so on 8 cores a run's wall time also holds the time it waited
+for a core. A single-thread ngspice run cannot take more CPU time than wall time, so each figure
+bounds that run's CPU time from above, and where a figure is over its budget the CPU time was
+measured alone (below).
 
 .. list-table::
    :header-rows: 1
@@ -118,64 +123,64 @@ figure bounds that run's CPU time from above.
      - fast
      - Budget a corner
    * - transfer (romsi)
-     - 255 s
-     - 249 s
-     - 256 s
+     - 348 s
+     - 342 s
+     - 345 s
      - 300 s
    * - parasitics (romsi)
-     - 265 s
-     - 263 s
-     - 263 s
+     - 343 s
+     - 348 s
+     - 339 s
      - 300 s
    * - code_change (romsi)
-     - 203 s
-     - 198 s
-     - 178 s
+     - 118 s
+     - 128 s
+     - 99 s
      - 300 s
    * - resistive (romsi)
-     - 178 s
-     - 154 s
-     - 166 s
+     - 122 s
+     - 109 s
+     - 108 s
      - 300 s
    * - wake (romsi)
-     - 309 s
-     - 303 s
-     - 299 s
+     - 217 s
+     - 213 s
+     - 220 s
      - 480 s
    * - mode_change (romsi)
-     - 92 s
-     - 94 s
-     - 75 s
+     - 61 s
+     - 56 s
+     - 51 s
      - 180 s
    * - power (romsi, tt only)
-     - 82 s
+     - 59 s
      -
      -
      - 150 s
    * - powerdown (romsi)
+     - 26 s
+     - 26 s
      - 25 s
-     - 24 s
-     - 30 s
      - 150 s
    * - offset (romsi, 20 samples at tt)
-     - 21 to 66 s a sample, 730 s in all
+     - 17 to 81 s a sample, 881 s in all
      -
      -
      - 90 s a sample
    * - model (romsi, tt and slow)
-     - 308 s of wall time
-     - 300 s of wall time
+     - 210 s of wall time
+     - 206 s of wall time
      -
      - 900 s, sum of its decks
    * - noise (romsi)
      - 6 s
-     - 8 s
-     - 9 s
+     - 11 s
+     - 10 s
      -
    * - ota_loop (romsi)
-     - 15 s
-     - 14 s
-     - 23 s
+     - 12 s
+     - 12 s
+     - 19 s
      -
    * - buffer_loop (romsi)
      - 1 s
@@ -185,10 +190,10 @@ figure bounds that run's CPU time from above.
    * - startup (romsi)
      - 2 s
      - 2 s
-     - 4 s
+     - 3 s
      -
    * - flow (romsi, no corner)
-     - 124 s
+     - 103 s
      -
      -
      - 300 s
@@ -197,25 +202,30 @@ figure bounds that run's CPU time from above.
      -
      -
      -
+   * - transfer (romsi_analog, whole macro)
+     - 363 s
+     - 347 s
+     - 359 s
+     - 300 s
    * - transfer (romsi_core)
-     - 199 s
-     - 199 s
-     - 194 s
+     - 251 s
+     - 252 s
+     - 260 s
      - 300 s
    * - clkgen (romsi_clkgen)
-     - 216 s
-     - 215 s
-     - 222 s
+     - 239 s
+     - 247 s
+     - 242 s
      -
    * - buffer_loop, buffer_input (romsi_buffer)
-     - 1 s, 1 s
-     - 2 s
+     - 3 s, 2 s
+     - 4 s
      - 2 s
      -
    * - startup (romsi_bias)
-     - 3 s
-     - 4 s
-     - 2 s
+     - 6 s
+     - 6 s
+     - 5 s
      -
    * - cref_bank (romsi_cref_bank)
      - 2 s
@@ -223,9 +233,9 @@ figure bounds that run's CPU time from above.
      - 2 s
      -
    * - romsi_cf_bank (romsi_cf_bank)
-     - 9 s
-     - 9 s
-     - 9 s
+     - 8 s
+     - 8 s
+     - 8 s
      -
    * - romsi_cres, romsi_cres_switch (romsi_cres)
      - 1 s, 1 s
@@ -233,11 +243,76 @@ figure bounds that run's CPU time from above.
      - 1 s
      -
 
+The transfer and parasitics runs of the models configuration and the macro's transfer runs waited
+for cores, because the macro's three transfer runs now start beside them. Each of these was run
+again as a command of its own with one ngspice thread, ``signoff sim CONFIG BENCH --corner CORNER -j
+1``, on the circuits, benches and layout of commit 0e5edc8, with up to nine such commands running at
+once, and the user time of each command is below. It includes signoff's LVS and extraction of what
+the run holds. The other converting benches were timed the same way at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (configuration), CPU s
+     - tt
+     - slow
+     - fast
+     - Budget a corner
+   * - transfer (romsi)
+     - 100.6
+     - 121.4
+     - 144.7
+     - 300
+   * - parasitics (romsi)
+     - 151.4
+     - 134.1
+     - 139.4
+     - 300
+   * - transfer (romsi_analog, whole macro)
+     - 142.5
+     - 139.7
+     - 136.4
+     - 300
+   * - code_change (romsi)
+     - 93.1
+     -
+     -
+     - 300
+   * - resistive (romsi)
+     - 141.5
+     -
+     -
+     - 300
+   * - wake (romsi)
+     - 175.8
+     -
+     -
+     - 480
+   * - mode_change (romsi)
+     - 85.5
+     -
+     -
+     - 180
+   * - power (romsi)
+     - 70.1
+     -
+     -
+     - 150
+   * - powerdown (romsi)
+     - 29.8
+     -
+     -
+     - 150
+
+Every bench keeps to its budget. The macro's own transfer run takes 1.4 times the transfer run of
+the models configuration, which simulates the leaves' extractions with the wiring as one
+capacitance a net (``doc/macro_layout.rst``).
+
 The model bench runs its decks four at a time, so its wall time undercounts its CPU time. Run
-alone at tt (``signoff sim signoff/romsi.toml model --corner tt -j 1``, with the enable clamps as
-they stood before their avdd copy was added), the bench and its decks took 586 CPU seconds of user
-time against the 900 s budget. The slow corner was not timed alone. The five planted faults took
-under 40 s in all.
+alone at tt (``signoff sim signoff/romsi.toml model --corner tt -j 1``), the bench and its decks
+took 341 CPU seconds of user time against the 900 s budget. The slow corner was not timed
+alone. Two offset samples at tt (``--samples 2``) took 47 CPU seconds. The five planted
+faults took 42 s in all.
 
 Drawn against schematic at tt
 -----------------------------
@@ -346,7 +421,12 @@ drawn runs meet. Their times are still the cost of the same decks.
      - 2.3
      - 1.7
      - 1.35
+   * - romsi_analog, transfer
+     - 142.5
+     - 68.4
+     - 2.08
 
-The converting benches take 2.0 to 2.9 times their schematic time with every block extracted. The
-model bench runs its decks four at a time, and its figure is the sum of their CPU time. The offset
-figure holds two samples.
+The romsi_analog row was measured later, on the circuits, benches and layout of commit 0e5edc8, with
+the whole macro extracted against the macro's schematic. The converting benches take 2.0 to 2.9
+times their schematic time with every block extracted. The model bench runs its decks four at a
+time, and its figure is the sum of their CPU time. The offset figure holds two samples.

@@ -32,27 +32,29 @@ block is built of SKY130 transistors, MIM capacitors and poly resistors.
 
 ## Results
 
-Figures from one `.ci/run` of commit 640b7d5 on a clean clone with an empty HOME, which ran the eight
-configurations of `signoff/` and finished in 899 s (5683 CPU seconds of user time, 95 CPU minutes).
-All seven analog blocks are drawn, and every bench that holds one of them simulates its extraction
-(capacitance only). The macro is not assembled yet, so the blocks sit side by side in the testbench
-with no extracted wire between them ("extracted" below). The worst figure is taken over tt (1.8 V,
-27 C), slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res and cap), except
-where a row names one corner.
+Figures from one `.ci/run` of commit 0e5edc8 on a clean clone with an empty HOME, which ran the nine
+configurations of `signoff/` and finished in 842 s (5367 CPU seconds of user time, 89 CPU minutes).
+All seven analog blocks are drawn and assembled into the macro romsi_analog. Every bench of the
+models configuration that holds a block simulates that block's extraction (capacitance only), with
+the wiring between the blocks that the macro's extraction measures ("extracted" below), and the
+macro's own configuration simulates the whole extracted macro ("macro"). The worst figure is taken
+over tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, high res and cap) and fast (ff, 1.9 V, 70 C, low res
+and cap), except where a row names one corner.
 
 | row | worst figure | where | limit | status | from |
 |---|---|---|---|---|---|
-| inl | 0.0077 % of span | fast | at most 0.25 | met | extracted, `transfer` |
-| inl (romsi_core configuration) | 0.0115 % of span | fast | at most 0.25 | met | extracted core, other blocks as schematics, `transfer` |
-| parasitic_shift | 0.138 % of span | fast | at most 0.2 | met | extracted, `parasitics` |
+| inl | 0.0076 % of span | fast | at most 0.25 | met | extracted, `transfer` |
+| inl (romsi_analog configuration) | 0.0079 % of span | fast | at most 0.25 | met | macro, `transfer` |
+| inl (romsi_core configuration) | 0.0116 % of span | fast | at most 0.25 | met | extracted core, other blocks as schematics, `transfer` |
+| parasitic_shift | 0.144 % of span | fast | at most 0.2 | met | extracted, `parasitics` |
 | offset | 2.73 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted, `offset` |
 | noise | 1.20 fF rms (estimate from .noise) | fast | at most 2 | met | extracted, `noise` |
-| wake_error | 0.0017 % of span | tt | at most 0.1 | met | extracted, `wake` |
+| wake_error | 0.0033 % of span | fast | at most 0.1 | met | extracted, `wake` |
 | wake_clock | edge 7 (hold-off code 3) | all | at most 8 | met | extracted, `wake` |
 | powerdown_current | 6.73 nA | fast | at most 200 | met | extracted, `powerdown` |
-| powerdown_dvdd (own row) | 2.96 nA | fast | at most 200 | met | extracted, `powerdown` |
-| active_power | 18.76 uW | tt | at most 22 | met | extracted, `power` |
-| function_typical | 11.5 fF | tt | at most 26 | met | extracted, `transfer` |
+| powerdown_dvdd (own row) | 2.98 nA | fast | at most 200 | met | extracted, `powerdown` |
+| active_power | 18.79 uW | tt | at most 22 | met | extracted, `power` |
+| function_typical | 11.6 fF | tt | at most 26 | met | extracted, `transfer` |
 | function_gain | 13.10 % | fast | within +/-20 | met | extracted, `transfer` |
 | ota_stability | 85.0 deg | slow | at least 60 | met | extracted, `ota_loop` |
 | buffer_stability | 81.6 deg | slow | at least 60 | met | extracted buffer, `buffer_loop` |
@@ -63,16 +65,16 @@ where a row names one corner.
 | cref_unit, cref_weights (own rows, romsi_cref_bank configuration) | -0.042 % at tt, 0.077 % at fast | | within +/-0.5, at most 0.5 | met | extracted Cref bank, `cref_bank` |
 | cf_unit, cf_weights (own rows, romsi_cf_bank configuration) | -0.022 % at tt, 0.110 % at fast | | within +/-0.5, at most 0.5 | met | extracted Cf bank, `romsi_cf_bank` |
 | cres_value (own row, romsi_cres configuration) | -0.025 % (2999.2 fF) | tt | within +/-0.5 | met | extracted Cres, `romsi_cres` |
-| code_change (own row) | 0.0014 % of span | slow | at most 0.1 | met | extracted, `code_change` |
-| resistive_inl (own row) | 0.0114 % of span | slow | at most 0.25 | met | extracted, `resistive` |
+| code_change (own row) | 0.0015 % of span | slow | at most 0.1 | met | extracted, `code_change` |
+| resistive_inl (own row) | 0.0101 % of span | slow | at most 0.25 | met | extracted, `resistive` |
 | resistive_gain (own row) | -0.61 % | slow | within +/-20 | met | extracted, `resistive` |
 | resistive_ends (own row) | 0.47 % of span | fast | at most 25 | met | extracted, `resistive` |
-| resistive_recovery (own row) | 0.41 % of the 80 kOhm range | tt | at most 1 | met | extracted, `resistive` |
-| mode_change (own row) | 0.005 % of span | tt | at most 0.1 | met | extracted, `mode_change` |
-| span_over_noise (stretch) | 71.89 dB (estimate from .noise) | fast | at least 70 | met, gates nothing | extracted, `noise` |
-| model_agreement | 0.301 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
-| model_resistive_agreement (own row) | 0.269 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
-| model_overload_agreement (own row) | 1.071 mV | slow | at most 5 | met | model against extracted, `model` (tt and slow) |
+| resistive_recovery (own row) | 0.42 % of the 80 kOhm range | tt | at most 1 | met | extracted, `resistive` |
+| mode_change (own row) | 0.0017 % of span | tt | at most 0.1 | met | extracted, `mode_change` |
+| span_over_noise (stretch) | 71.90 dB (estimate from .noise) | fast | at least 70 | met, gates nothing | extracted, `noise` |
+| model_agreement | 0.300 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
+| model_resistive_agreement (own row) | 0.289 mV | slow | at most 2 | met | model against extracted, `model` (tt and slow) |
+| model_overload_agreement (own row) | 1.231 mV | slow | at most 5 | met | model against extracted, `model` (tt and slow) |
 | logic_failures | 0 failures | Icarus | at most 0 | met | model with the sequencer RTL, `logic` |
 | logic_checks | 91 checks | Icarus | at least 10 | met | model with the sequencer RTL, `logic` |
 | logic_reset_unknowns | 0 outputs | Icarus | at most 0 | met | model and sequencer RTL, `logic` |
@@ -80,36 +82,42 @@ where a row names one corner.
 | flow_setup_slack | 12.59 ns at 20 ns | slow Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
 | flow_hold_slack | 0.26 ns | fast Liberty, 5% derate | at least 0 | met | routed sequencer, `flow` |
 
-Every configuration ends SIGNOFF PASS. Each drawn block has zero errors in Magic's full rules and
-in the kit's KLayout deck and matches its schematic in LVS in its own configuration:
+Every configuration ends SIGNOFF PASS. Each drawn block and the macro have zero errors in Magic's
+full rules and in the kit's KLayout deck and match their schematics in LVS in their own
+configurations:
 
 | configuration | time in that run | drawn block | area | LVS match | MOS in the extraction | extracted wiring |
 |---|---|---|---|---|---|---|
-| `signoff/romsi.toml` (models) | 768 s | none of its own | | | | |
-| `signoff/romsi_core.toml` | 205 s | romsi_core | 63491 um2 | 77 devices, 17 ports | 95 | 1845 fF |
-| `signoff/romsi_buffer.toml` | 30 s | romsi_buffer | 61959 um2 | 53 devices, 6 ports | 71 | 3739 fF |
-| `signoff/romsi_bias.toml` | 5 s | romsi_bias | 11302 um2 | 40 devices, 5 ports | 36 | 373 fF |
-| `signoff/romsi_clkgen.toml` | 224 s | romsi_clkgen | 23244 um2 | 70 devices, 14 ports | 70 | 901 fF |
-| `signoff/romsi_cref_bank.toml` | 11 s | romsi_cref_bank | 25394 um2 | 399 devices, 19 ports | 144 | 2286 fF |
+| `signoff/romsi.toml` (models) | 706 s | none of its own | | | | |
+| `signoff/romsi_analog.toml` | 377 s | romsi_analog, the macro | 484362 um2 | 813 devices, 27 ports | 546 | 12821 fF |
+| `signoff/romsi_core.toml` | 267 s | romsi_core | 63491 um2 | 77 devices, 17 ports | 95 | 1845 fF |
+| `signoff/romsi_clkgen.toml` | 249 s | romsi_clkgen | 23244 um2 | 70 devices, 14 ports | 70 | 901 fF |
+| `signoff/romsi_buffer.toml` | 50 s | romsi_buffer | 61959 um2 | 53 devices, 6 ports | 71 | 3739 fF |
+| `signoff/romsi_bias.toml` | 11 s | romsi_bias | 11302 um2 | 40 devices, 5 ports | 36 | 373 fF |
 | `signoff/romsi_cf_bank.toml` | 24 s | romsi_cf_bank | 46253 um2 | 141 devices, 16 ports | 109 | 1861 fF |
-| `signoff/romsi_cres.toml` | 14 s | romsi_cres | 20289 um2 | 33 devices, 12 ports | 21 | 432 fF |
+| `signoff/romsi_cref_bank.toml` | 10 s | romsi_cref_bank | 25394 um2 | 399 devices, 19 ports | 144 | 2286 fF |
+| `signoff/romsi_cres.toml` | 16 s | romsi_cres | 20289 um2 | 33 devices, 12 ports | 21 | 432 fF |
 
-`make check` ran them four at a time, the longest first, so the whole check lasted about as long as
-the models configuration. Five planted faults are caught, each in the configuration that holds the
-shortest bench with a row that it moves: a broken fold in the drawn core by LVS, the buffer's
-bypassed nulling resistor, planted in its layout script and schematic alike, by `buffer_stability`
-(40.05 deg at slow), bit 3 of the Cf bank given 7 units in the one unit table by `cf_weights`
-(10.43 % at fast), the Cres bottom-plate phases swapped in its generator and layout script by
-`cres_phase2` (3385 fF at slow), and a hold-off count one edge short by `logic_failures`
-(12 failures). `doc/run_time.rst` gives each bench's time a corner in that run against its budget.
+The macro also passes the LEF check (27 pins, no metal outside a pin or obstruction, 605.21 by
+800.32 um). `make check` ran the configurations four at a time, the longest first, so the whole
+check lasted about as long as the models configuration. Five planted faults are caught, each in the
+configuration that holds the shortest bench with a row that it moves: a broken fold in the drawn
+core by LVS, the buffer's bypassed nulling resistor, planted in its layout script and schematic
+alike, by `buffer_stability` (40.05 deg at slow), bit 3 of the Cf bank given 7 units in the one unit
+table by `cf_weights` (10.43 % at fast), the Cres bottom-plate phases swapped in its generator and
+layout script by `cres_phase2` (3385 fF at slow), and a hold-off count one edge short by
+`logic_failures` (12 failures). Each fault that patches a drawn leaf draws the macro again as well.
+`doc/run_time.rst` gives each bench's time a corner in that run against its budget.
 
-At tt the eight-point sweep gives Vout from 0.610 to 1.192 V with an INL of 0.0064% of span. The
+At tt the eight-point sweep gives Vout from 0.610 to 1.192 V with an INL of 0.0061% of span, and
+0.0069% on the whole extracted macro. The
 spans at slow (0.711 to 1.226 V) and fast (0.494 to 1.155 V) follow the MIM model's corners, as
 `function_gain` shows. In resistive mode, with a 2 pF electrode and its shunt left on the pads, the
 Rsen sweep from 50 to 130 kOhm at Iref = 10 uA gives Vout from 0.602 to 1.200 V at every corner.
 The drawn blocks are described, with their plots, in `doc/core_layout.rst`, `doc/buffer_layout.rst`,
 `doc/bias_layout.rst`, `doc/clkgen_layout.rst`, `doc/romsi_cref_bank_layout.rst` and
-`doc/romsi_cf_bank_layout.rst`, and the buffer's input capacitance in `doc/buffer_input.rst`.
+`doc/romsi_cf_bank_layout.rst`, the macro in `doc/macro_layout.rst`, and the buffer's input
+capacitance in `doc/buffer_input.rst`.
 
 `signoff/pending`, which CI prints, lists what is not built or not met yet, and is empty: every
 row, cell and fault of the specification is built. Block figures that hold no locked row are

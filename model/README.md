@@ -130,8 +130,8 @@ reference.
 
 | corner | model.error_mv | model.resistive_error_mv | model.overload_error_mv |
 |---|---|---|---|
-| tt | 0.196 mV | 0.140 mV | 0.562 mV |
-| slow | 0.301 mV | 0.269 mV | 1.071 mV |
+| tt | 0.215 mV | 0.155 mV | 0.640 mV |
+| slow | 0.300 mV | 0.289 mV | 1.231 mV |
 | limit | 2 mV | 2 mV | 5 mV |
 
 These figures come from the `.ci/run` that the project README's Results section names. A run of one
