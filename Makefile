@@ -188,8 +188,15 @@ resistive-sweep: all
 clean:
 	rm -rf $(CHECK_RUNS) $(SEQUENCER) $(CLKGEN_RUNS) build/ota_gain build/layout build/flow build/plots build/logic build/model $(SWEEP_RUNS) $(SWEEP_RUNS)-*.log $(SWEEP_RUNS)-*.status
 
+# replace the lines between the two generated-table comments of document $(1) with file $(2)
+# A document without both comments is left as it was, and the target fails.
+define splice_table
+	grep -q '^\.\. generated table start' $(1) && grep -q '^\.\. generated table end' $(1)
+	{ sed '/^\.\. generated table start/q' $(1); cat $(2); sed -n '/^\.\. generated table end/,$$p' $(1); } > $(1).new
+	mv $(1).new $(1)
+endef
+
 # run the buffer noise bench at each corner and write its table into doc/buffer_noise.rst
-# Only the lines between the two generated-table comments of the document are replaced.
 BUFFER_NOISE_RUNS = build/buffer_noise
 BUFFER_NOISE_DOC = doc/buffer_noise.rst
 
@@ -199,8 +206,7 @@ buffer-noise: venv
 	  echo "buffer_noise at $$corner"; \
 	  signoff sim benches/blocks.toml buffer_noise --corner $$corner --out $(BUFFER_NOISE_RUNS)/$$corner || exit 1; \
 	done
-	{ sed '/^\.\. generated table start/q' $(BUFFER_NOISE_DOC); \
-	  echo; \
+	{ echo; \
 	  echo "Written by make buffer-noise from the runs in $(BUFFER_NOISE_RUNS)/CORNER"; \
 	  echo "(signoff sim benches/blocks.toml buffer_noise --corner CORNER)."; \
 	  echo; \
@@ -220,21 +226,18 @@ buffer-noise: venv
 	    echo "     - 90"; \
 	  done; \
 	  echo; \
-	  sed -n '/^\.\. generated table end/,$$p' $(BUFFER_NOISE_DOC); \
-	} > $(BUFFER_NOISE_DOC).new
-	mv $(BUFFER_NOISE_DOC).new $(BUFFER_NOISE_DOC)
+	} > $(BUFFER_NOISE_RUNS)/table.rst
+	$(call splice_table,$(BUFFER_NOISE_DOC),$(BUFFER_NOISE_RUNS)/table.rst)
 	! grep -q '| \(missed\|not measured\)' $(foreach corner,$(CORNERS),$(BUFFER_NOISE_RUNS)/$(corner)/spec/table.md)
 
 # measure the buffer's input capacitance at tt, drawn and as a schematic, into doc/buffer_input.rst
-# Only the lines between the two generated-table comments of the document are replaced.
 BUFFER_INPUT_RUNS = build/buffer_input
 BUFFER_INPUT_DOC = doc/buffer_input.rst
 
 buffer-input: all
 	signoff sim signoff/romsi_buffer.toml buffer_input --corner tt --out $(BUFFER_INPUT_RUNS)/drawn
 	signoff sim signoff/romsi_buffer.toml buffer_input --corner tt --schematic --out $(BUFFER_INPUT_RUNS)/schematic
-	{ sed '/^\.\. generated table start/q' $(BUFFER_INPUT_DOC); \
-	  echo; \
+	{ echo; \
 	  echo "Written by make buffer-input from the runs in $(BUFFER_INPUT_RUNS)/drawn and"; \
 	  echo "$(BUFFER_INPUT_RUNS)/schematic (signoff sim signoff/romsi_buffer.toml buffer_input --corner tt,"; \
 	  echo "the second with --schematic)."; \
@@ -252,7 +255,6 @@ buffer-input: all
 	    echo "     - 0.8"; \
 	  done; \
 	  echo; \
-	  sed -n '/^\.\. generated table end/,$$p' $(BUFFER_INPUT_DOC); \
-	} > $(BUFFER_INPUT_DOC).new
-	mv $(BUFFER_INPUT_DOC).new $(BUFFER_INPUT_DOC)
+	} > $(BUFFER_INPUT_RUNS)/table.rst
+	$(call splice_table,$(BUFFER_INPUT_DOC),$(BUFFER_INPUT_RUNS)/table.rst)
 	! grep -q '| \(missed\|not measured\)' $(BUFFER_INPUT_RUNS)/drawn/spec/table.md $(BUFFER_INPUT_RUNS)/schematic/spec/table.md

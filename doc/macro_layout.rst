@@ -8,7 +8,9 @@ placed by a line of the script. ``make layout`` draws the blocks, then the macro
 Magic's ``lef write`` (``layout/romsi_analog_lef.tcl``), which makes ``build/lef/romsi_analog.lef``
 with the pins from the port labels and the rest of the metal as obstruction. The analog
 configuration ``signoff/romsi_analog.toml`` holds the macro's DRC, LVS against
-``cells/romsi_analog.spice``, the LEF check and the INL row on the whole extraction at every corner.
+``cells/romsi_analog.spice``, the LEF check and the INL row on the whole extraction at every corner,
+with the function rows of the models configuration beside it, so that a flat output cannot pass on
+a clean INL.
 
 Floorplan
 ---------
@@ -141,6 +143,82 @@ code or control net. Nets inside the macro are reached by their hierarchical nam
 The four bank clocks and mode are the longest wires, from the clock generator down the left edge
 to the banks. N gains 71.1 fF, almost all to the avss shields, against the 10 pF of Cp1 that the
 specification allows on padbot.
+
+Before the macro was drawn, cells/romsi_analog.spice held estimates of these loads, which the
+measured wiring now replaces:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate, fF
+     - Measured, fF
+   * - padbot (node N)
+     - 50, from the banks and Cres
+     - 71.1
+   * - out
+     - 30
+     - 90.3
+   * - clk1
+     - 20
+     - 156.1
+   * - clk2
+     - 20
+     - 156.9
+   * - mode
+     - 10
+     - 145.2
+   * - vres
+     - 20
+     - 10.2
+
+The clock generator's own bench loads clk1, clk1_b, clk2 and clk2_b with 0.5 pF each. In the macro
+these nets carry 180 to 340 fF of extracted wiring, the blocks' own included, and the gates of the
+switches, which the extraction does not count. The clock phases were therefore also measured inside
+the whole extracted macro, from the deck of the macro's transfer bench shortened to 0.75 ms, with
+the same half-supply crossings as the clock generator's bench, in the first clock period after 0.6
+ms (run by hand with ngspice in copies of the run folders of ``signoff run
+signoff/romsi_analog.toml``, whose edited decks are not part of the project):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ns
+     - tt
+     - slow
+     - fast
+     - Clock generator bench in the CI run, slow and fast
+     - Limit
+   * - clk1 falling to clk2 rising
+     - 125.9
+     - 158.7
+     - 107.4
+     - 161.5, 108.2
+     - 50 to 200
+   * - clk2 falling to clk1 rising
+     - 122.9
+     - 154.2
+     - 105.2
+     - 156.6, 105.6
+     - 50 to 200
+   * - clk1a lead over clk1
+     - 104.6
+     - 130.5
+     - 90.1
+     - 131.5, 90.4
+     - 20 to 200
+   * - ground falling to excite rising
+     - 127.8
+     - 161.1
+     - 109.0
+     - 163.0, 109.4
+     - 50 to 200
+
+In the macro the gaps are 1 to 3 ns shorter than on the bench, and the clk1 rising edge takes
+1.99 ns from 10 to 90% at tt against 4.42 ns on the bench, so the bench's loads are the heavier.
+Every clk1 and clk2 edge in the macro takes 0.9 to 2.7 ns. The same tt run shows the core's
+out flat to within 0.1 mV over the last 5 us of each phase 2, before the sample 0.3 us ahead of the
+edge, vout following it within 0.1 mV, and padbot held at 0.900 V in both phases.
 
 Whole extraction against leaves and wiring
 ------------------------------------------

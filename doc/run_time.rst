@@ -318,13 +318,17 @@ Drawn against schematic at tt
 -----------------------------
 
 Each bench that holds a drawn block was run at tt on one thread twice, once on the extractions and
-once on the schematics alone, side by side on the same tree
+once on the schematics alone, side by side on the circuits, benches and layout of commit 0e5edc8
 (``signoff sim CONFIG BENCH --corner tt -j 1``, and the same with ``--schematic``; the offset bench
-with ``--samples 2``). The figures are the user time of each command, so the drawn runs also count
-signoff's LVS and extraction of the blocks that they hold, a few seconds each. On the schematics
-the banks and Cres read 4.2% under their units, because their sides are sized for the extracted
-capacitance, so the schematic runs of the transfer, offset and bank benches miss rows that the
-drawn runs meet. Their times are still the cost of the same decks.
+with ``--samples 2``). The 48 commands ran seven at a time on 8 cores, the longest first. The
+figures are the user time of each command, so the drawn runs also count signoff's LVS and
+extraction of the blocks that they hold, a few seconds each, and the romsi_analog transfer run the
+extraction of the whole macro. The benches of the models configuration add the measured wiring
+between the blocks in both runs, while the macro's schematic run has none, because its deck leaves
+the wiring to the extraction. On the schematics the banks and Cres read 4.2% under their units,
+because their sides are sized for the extracted capacitance, so the schematic runs of the transfer,
+offset and bank benches miss rows that the drawn runs meet. Their times are still the cost of the
+same decks.
 
 .. list-table::
    :header-rows: 1
@@ -334,99 +338,104 @@ drawn runs meet. Their times are still the cost of the same decks.
      - Schematic, CPU s
      - Ratio
    * - romsi, transfer
-     - 183.3
-     - 84.1
-     - 2.18
+     - 116.6
+     - 63.7
+     - 1.83
    * - romsi, parasitics
-     - 194.0
-     - 79.9
-     - 2.43
+     - 126.5
+     - 64.9
+     - 1.95
    * - romsi, code_change
-     - 105.9
-     - 42.9
-     - 2.47
+     - 80.3
+     - 42.4
+     - 1.90
    * - romsi, resistive
-     - 185.8
-     - 78.5
-     - 2.37
+     - 119.2
+     - 70.4
+     - 1.69
    * - romsi, wake
-     - 196.1
-     - 88.3
-     - 2.22
-   * - romsi, mode_change
-     - 108.1
-     - 36.9
-     - 2.93
-   * - romsi, power
-     - 73.0
-     - 30.4
-     - 2.40
-   * - romsi, powerdown
-     - 37.0
-     - 14.8
-     - 2.50
-   * - romsi, offset
-     - 79.7
-     - 34.3
-     - 2.32
-   * - romsi, model
-     - 541.5
-     - 276.5
-     - 1.96
-   * - romsi, noise
-     - 20.9
-     - 12.2
-     - 1.71
-   * - romsi, ota_loop
-     - 27.1
-     - 21.5
-     - 1.26
-   * - romsi, buffer_loop
-     - 9.4
-     - 1.8
-     - 5.26
-   * - romsi, startup
-     - 4.3
-     - 3.1
-     - 1.39
-   * - romsi_core, transfer
-     - 126.2
-     - 84.9
-     - 1.49
-   * - romsi_clkgen, clkgen
-     - 152.0
-     - 131.6
-     - 1.16
-   * - romsi_buffer, buffer_loop
-     - 9.7
-     - 2.3
-     - 4.14
-   * - romsi_buffer, buffer_input
-     - 9.4
-     - 1.5
-     - 6.22
-   * - romsi_bias, startup
-     - 4.4
-     - 4.0
-     - 1.11
-   * - romsi_cref_bank, cref_bank
-     - 3.5
-     - 2.0
+     - 134.2
+     - 77.2
      - 1.74
-   * - romsi_cf_bank, romsi_cf_bank
-     - 7.0
-     - 5.3
-     - 1.32
-   * - romsi_cres, romsi_cres
-     - 2.3
-     - 1.7
-     - 1.35
+   * - romsi, mode_change
+     - 66.1
+     - 36.8
+     - 1.80
+   * - romsi, power
+     - 47.8
+     - 21.5
+     - 2.22
+   * - romsi, powerdown
+     - 27.2
+     - 11.7
+     - 2.32
+   * - romsi, offset
+     - 46.1
+     - 24.9
+     - 1.85
+   * - romsi, model
+     - 370.3
+     - 233.0
+     - 1.59
+   * - romsi, noise
+     - 16.5
+     - 9.1
+     - 1.81
+   * - romsi, ota_loop
+     - 19.7
+     - 15.6
+     - 1.27
+   * - romsi, buffer_loop
+     - 7.8
+     - 1.6
+     - 4.83
+   * - romsi, startup
+     - 3.4
+     - 3.0
+     - 1.12
    * - romsi_analog, transfer
-     - 142.5
-     - 68.4
-     - 2.08
+     - 124.0
+     - 48.4
+     - 2.56
+   * - romsi_core, transfer
+     - 75.8
+     - 65.9
+     - 1.15
+   * - romsi_clkgen, clkgen
+     - 108.9
+     - 88.4
+     - 1.23
+   * - romsi_buffer, buffer_loop
+     - 6.8
+     - 1.5
+     - 4.54
+   * - romsi_buffer, buffer_input
+     - 7.1
+     - 1.1
+     - 6.67
+   * - romsi_bias, startup
+     - 3.2
+     - 2.5
+     - 1.29
+   * - romsi_cref_bank, cref_bank
+     - 2.4
+     - 1.8
+     - 1.31
+   * - romsi_cf_bank, romsi_cf_bank
+     - 5.0
+     - 4.3
+     - 1.16
+   * - romsi_cres, romsi_cres
+     - 1.6
+     - 1.0
+     - 1.58
+   * - romsi_cres, romsi_cres_switch
+     - 1.6
+     - 1.1
+     - 1.54
 
-The romsi_analog row was measured later, on the circuits, benches and layout of commit 0e5edc8, with
-the whole macro extracted against the macro's schematic. The converting benches take 2.0 to 2.9
-times their schematic time with every block extracted. The model bench runs its decks four at a
-time, and its figure is the sum of their CPU time. The offset figure holds two samples.
+The converting benches of the models configuration take 1.6 to 2.3 times their schematic time with
+every block extracted, and the whole extracted macro 2.56 times its schematic on the transfer bench.
+The short loop and input benches of the buffer take 4.5 to 6.7 times, a few seconds each. The model
+bench runs its decks four at a time, and its figure is the sum of their CPU time. The offset figure
+holds two samples. Every drawn figure here is under its bench's budget a corner.

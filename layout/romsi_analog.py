@@ -8,9 +8,14 @@ from devices import MET1, MET3, MET4, SUPPLIES, VIA3, begin, box, snap, spread, 
 
 # Horizontal wires run on met4 in the channels between the blocks and vertical ones on met3, so two
 # nets cross only at right angles on different metals.
-SIGNAL, SUPPLY, PAD = 0.5, 1.5, 3.0
-PIN = 1.0            # supply columns of the blocks
-OVERLAP = 0.3
+SIGNAL = 0.5         # one via3 cut with met3 and met4 enclosure at every crossing
+SUPPLY = 1.5         # about 19 Ohm over the macro's 600 um of met4, 0.2 mV at the 10 uA on avdd
+PAD = 3.0            # padtop, about 7 Ohm to its pin against the 2.7 kOhm excitation switch
+PIN = 1.0            # the blocks' supply pins, whose centres lie 1.5 um apart
+OVERLAP = 0.3        # reach of a column into the pin it starts from
+PITCH = 1.5          # five times met4's spacing, to keep the coupling between tracks low
+CLEAR = 5.0          # gap between a block's outer ring and the nearest column or track
+EDGE = 4.0           # gap between a block's edge and the nearest track of a channel
 BOUNDARY = (235, 4)
 
 
@@ -83,7 +88,7 @@ def pin(metal, x, y, size, inward, net):
 class Channel:
     """The met4 tracks of a channel, one a net, lowest first and a pitch apart."""
 
-    def __init__(self, bottom, nets, pitch=1.5):
+    def __init__(self, bottom, nets, pitch=PITCH):
         self.levels, y = {}, bottom
         for net in nets:
             y += width(net) / 2
@@ -132,30 +137,30 @@ def main():
     for net in riser_nets:
         x += min(width(net), SUPPLY) / 2
         risers[net] = snap(x)
-        x += min(width(net), SUPPLY) / 2 + 1.5
-    blocks_left = snap(x + 5.0)
+        x += min(width(net), SUPPLY) / 2 + PITCH
+    blocks_left = snap(x + CLEAR)
 
     # place the banks with their tops aligned, Cres against the Cf bank's n edge
     bank = Channel(3.0, bank_nets)
-    bank_top = bank.top + 5.0 + cf.height
+    bank_top = bank.top + CLEAR + cf.height
     cref.place(blocks_left, bank_top - cref.height)
-    cf.place(cref.right + 8.0, bank_top - cf.height)
-    cres.place(cf.right + 6.0, bank_top - cres.height)
+    cf.place(cref.right + 8.0, bank_top - cf.height)      # clear of the Cref code columns
+    cres.place(cf.right + 6.0, bank_top - cres.height)    # room for the n column between them
 
     # place the core, bias and buffer above the middle channel
-    middle = Channel(bank_top + 4.0, middle_nets)
-    row_bottom = middle.top + 5.0
+    middle = Channel(bank_top + EDGE, middle_nets)
+    row_bottom = middle.top + CLEAR
     core.place(blocks_left, row_bottom)
-    bias.place(core.right + 10.0, row_bottom)
-    buffer.place(bias.right + 10.0, row_bottom)
+    bias.place(core.right + 2 * CLEAR, row_bottom)
+    buffer.place(bias.right + 2 * CLEAR, row_bottom)
 
     # place the clock generator above the core, centred on the core's clock pins
-    clocks = Channel(core.top + 4.0, clock_nets)
+    clocks = Channel(core.top + EDGE, clock_nets)
     middle_x = (clkgen.labels["clk1"][0] + clkgen.labels["clk2"][0]) / 2 - clkgen.x0
-    clkgen.place(core.x("clk1") - middle_x, clocks.top + 5.0)
-    upper = Channel(clkgen.top + 4.0, upper_nets)
-    top_edge = snap(upper.top + 4.0)
-    right_edge = snap(buffer.right + 5.0)
+    clkgen.place(core.x("clk1") - middle_x, clocks.top + CLEAR)
+    upper = Channel(clkgen.top + EDGE, upper_nets)
+    top_edge = snap(upper.top + EDGE)
+    right_edge = snap(buffer.right + CLEAR)
 
     # take the bank pins down to the bank channel
     for block, nets in ((cref, ["clk1", "clk1_b", "clk2", "clk2_b", "dvdd", "dvss", "vexc", "avss"]),

@@ -45,6 +45,7 @@ and cap), except where a row names one corner.
 |---|---|---|---|---|---|
 | inl | 0.0076 % of span | fast | at most 0.25 | met | extracted, `transfer` |
 | inl (romsi_analog configuration) | 0.0079 % of span | fast | at most 0.25 | met | macro, `transfer` |
+| function_typical, function_gain (own rows, romsi_analog configuration) | 11.64 fF at tt, 13.10 % at fast | | at most 26, within +/-20 | met | macro, `transfer`; the figures that run printed, held as rows since |
 | inl (romsi_core configuration) | 0.0116 % of span | fast | at most 0.25 | met | extracted core, other blocks as schematics, `transfer` |
 | parasitic_shift | 0.144 % of span | fast | at most 0.2 | met | extracted, `parasitics` |
 | offset | 2.73 mV (mean + 3 sigma, 20 samples) | tt | within +/-6 | met | extracted, `offset` |
