@@ -340,10 +340,12 @@ Recover the sensor capacitance from a valid sample with
 Choose Cref near the middle of your sensor's range, so that Vout sits near vref there, and choose Cf
 so that the whole range keeps Vout between 0.6 and 1.2 V, that is Cf at least
 (Csen_max - Csen_min) x 0.9 V / 0.6 V. The OTA and the buffer hold their gain from 0.45 to 1.26 V,
-which leaves margin for the spread of the MIM capacitors over the corners. Because the bank units
-move with process, the slope of Vout against Csen spreads by about -12% to +13% over the corners,
-so calibrate the gain once against a known capacitance where the absolute value matters. At tt the
-nominal equation recovers Csen within 11.6 fF over the 0.7 to 3.3 pF sweep.
+which leaves margin for the spread of the MIM capacitors over the corners. The transfer is shown at
+Cf code 15. At Cf codes 0 and 3 with Cp1 = 10 pF and a 15 kHz clock, the amplifier does not settle
+within phase 2, so the slope falls short of Vexc / Cf by an amount that changes with the corner.
+Because the bank units move with process, the slope of Vout against Csen spreads by about -12% to
++13% over the corners, so calibrate the gain once against a known capacitance where the absolute
+value matters. At tt the nominal equation recovers Csen within 11.6 fF over the 0.7 to 3.3 pF sweep.
 
 .. image:: transfer.png
    :width: 100%
@@ -603,7 +605,9 @@ Where a row gives only a typical value it was run at tt alone, as the specificat
 The noise above is an estimate. ngspice has no periodic noise analysis and its devices are silent
 in a transient, so the noise bench runs .noise in each phase with the switches held as transistors,
 weights phase 2 by the CDS function and refers the result to the input through the excitation gain.
-It comes from ``signoff sim signoff/romsi.toml noise --corner tt``.
+It comes from ``signoff sim signoff/romsi.toml noise --corner tt``. The estimate carries the phase-1
+part to the output by the noise gain of the nominal capacitances, which leaves out the capacitance
+that the switches and wiring add on N, so it reads low.
 
 Real-number model
 -----------------

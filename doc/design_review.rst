@@ -342,3 +342,8 @@ requirement was eased.
        names. The whole extracted macro is simulated by ``signoff/romsi_analog.toml``, whose deck
        adds no wiring. The same command without romsi_analog listed, on the committed tree, shows
        each bench on its leaves' extractions.
+   * - At Cp1 = 10 pF and 15 kHz, Cf codes 0 and 3 do not settle in phase 2. The noise estimate
+       omits switch and wiring capacitance on N.
+     - minor
+     - Stated in the datasheet and model README.
+     - No bench

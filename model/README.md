@@ -41,7 +41,8 @@ Qleak is the charge that Gs drains from N while N floats before padtop rises and
 rises through the excitation switch, so Cp2 acts only through that rise. While the loop settles, N
 stands away from vexc by an amount that follows the output step, so Gs also acts as a capacitance
 Gs x Tloop across Cf. A difference between vexc and vref drains more charge through Gs for as long
-as phase 2 lasts, and the model follows it every microsecond.
+as phase 2 lasts, and the model follows it every microsecond. The model takes phase 2 as settled.
+That holds at Cf code 15 and fails at Cf codes 0 and 3 with Cp1 = 10 pF at 15 kHz.
 
 With run low and the bias on (hold-off), the model stays at the reset level. With bias_en low
 (power-down) vout is 0 V, and valid is whatever the sequencer gives. vout is 0 V while avdd is
